@@ -1,0 +1,14 @@
+CELLS := $(basename $(notdir $(wildcard cells/*.cir)))
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+.PHONY: all cells
+all: cells
+
+cells: $(CELLS:%=build/cells/%.spice)
+
+cells/%.sch: cells/%.cir tools/schgen.py
+	python3 tools/schgen.py $<
+
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells -N $*.spice $<
