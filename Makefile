@@ -2,9 +2,13 @@ CELLS := $(basename $(notdir $(wildcard cells/*.cir)))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 .PHONY: all cells
+.SECONDARY:
 all: cells
 
 cells: $(CELLS:%=build/cells/%.spice)
+
+cells/cdac1.cir cells/cdac2.cir: tools/cdacgen.py
+	python3 tools/cdacgen.py
 
 cells/%.sch: cells/%.cir tools/schgen.py
 	python3 tools/schgen.py $<
