@@ -10,6 +10,9 @@ cells: $(CELLS:%=build/cells/%.spice)
 cells/cdac1.cir cells/cdac2.cir: tools/cdacgen.py
 	python3 tools/cdacgen.py
 
+cells/dacsw1.cir cells/dacsw2.cir: tools/dacswgen.py
+	python3 tools/dacswgen.py
+
 cells/%.sch: cells/%.cir tools/schgen.py
 	python3 tools/schgen.py $<
 

@@ -1,0 +1,57 @@
+comparator input offset for one mismatch sample, binary search over single decisions
+.param mc_mm_switch=1
+.param vcm=0.8
+
+* SUPPLY
+vsup vdd_s 0 {vdd}
+rsup vdd_s vdd 1
+cdec vdd 0 100p
+
+* INPUT PLATES
+vinp srcp 0 dc {vcm}
+vinn srcn 0 dc {vcm}
+rinp srcp swp 50
+rinn srcn swn 50
+vhold hold 0 pulse(1 0 4.5n 100p 100p 20n 40n)
+sinp swp inp hold 0 plate
+sinn swn inn hold 0 plate
+.model plate sw vt=0.5 vh=0.1 ron=1 roff=1e12
+cinp inp 0 0.32p
+cinn inn 0 0.32p
+
+* CLOCK
+vclk clks 0 pulse(0 {vdd} 4.95n 100p 100p 4.9n 20n)
+rclk clks clk 50
+
+* COMPARATOR
+xcmp clk inp inn outp outn vdd 0 strongarm
+xlatch outn outp q qb vdd 0 srlatch
+cbridge q 0 5f
+.ic v(q)=0 v(qb)={vdd}
+.save v(q) v(vdd)
+
+* SEARCH
+* Each step is one decision from reset. q high means the differential is above the offset.
+.control
+let low = -50m
+let high = 50m
+let step = 0
+while step < 16
+  let mid = (low + high) / 2
+  let plus = 0.8 + mid / 2
+  let minus = 0.8 - mid / 2
+  alter vinp dc = $&plus
+  alter vinn dc = $&minus
+  tran 10p 9.5n
+  if v(q)[length(v(q)) - 1] > v(vdd)[length(v(vdd)) - 1] / 2
+    let high = mid
+  else
+    let low = mid
+  end
+  destroy all
+  let step = step + 1
+end
+let offset_mv = (low + high) / 2 * 1000
+print offset_mv
+.endc
+.end
