@@ -3,7 +3,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 .PHONY: all cells
 .SECONDARY:
-all: cells
+all: cells logic
+
+include rtl/logic.mk
 
 cells: $(CELLS:%=build/cells/%.spice)
 
@@ -18,4 +20,18 @@ cells/%.sch: cells/%.cir tools/schgen.py
 
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells -N $*.spice $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells -N $*.raw.spice $<
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' -e '/^\.end$$/d' build/cells/$*.raw.spice > $@
+	rm build/cells/$*.raw.spice
+
+# TESTS AND SIGN-OFF
+.PHONY: test pytest sim
+pytest:
+	python3 -m pytest -q tests
+
+test: all pytest logic-test
+	signoff run signoff/kobsar.toml; status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+sim: all
+	signoff sim signoff/kobsar.toml adc_dc --corner tt

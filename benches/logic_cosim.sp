@@ -49,40 +49,40 @@ actrl_out [trk1_d up1_3_d up1_2_d up1_1_d up1_0_d dn1_3_d dn1_2_d dn1_1_d dn1_0_
 + ctrl_out
 
 * CODE READOUT
-bcode dout 0 v = (512*v(dout9) + 256*v(dout8) + 128*v(dout7) + 64*v(dout6) + 32*v(dout5)
+bcode dout_value 0 v = (512*v(dout9) + 256*v(dout8) + 128*v(dout7) + 64*v(dout6) + 32*v(dout5)
 + + 16*v(dout4) + 8*v(dout3) + 4*v(dout2) + 2*v(dout1) + v(dout0)) / {vdd}
-bb1 b1 0 v = (8*v(up1_3) + 4*v(up1_2) + 2*v(up1_1) + v(up1_0)) / {vdd}
-rdout dout 0 1meg
-rb1 b1 0 1meg
+bb1 b1_value 0 v = (8*v(up1_3) + 4*v(up1_2) + 2*v(up1_1) + v(up1_0)) / {vdd}
+rdout dout_value 0 1meg
+rb1 b1_value 0 1meg
 
 .control
 set num_threads=1
 tran 20p 960n
 
 * frame 1 converts sample 0, frame 2 sample 1; sample 2 is taken in test mode
-meas tran code find v(dout) at=520n
-meas tran b1 find v(b1) at=400n
-meas tran test_b1 find v(b1) at=600n
-meas tran raw_code find v(dout) at=720n
-meas tran code_normal find v(dout) at=920n
+meas tran code find v(dout_value) at=520n
+meas tran b1 find v(b1_value) at=400n
+meas tran test_b1 find v(b1_value) at=600n
+meas tran raw_code find v(dout_value) at=720n
+meas tran code_normal find v(dout_value) at=920n
 meas tran valid_at when v(dvalid)=0.9 rise=1
 let first_valid_ns = valid_at * 1e9
 print first_valid_ns
 
 * phases of frame 1 and the stage-1 comparator of the test sample
-meas tran delay trig v(clk) val=0.9 td=310n rise=1 targ v(trk1) val=0.9 td=310n fall=1
+meas tran clock_to_output trig v(clk) val=0.9 td=310n rise=1 targ v(trk1) val=0.9 td=310n fall=1
 meas tran trk1_width trig v(trk1) val=0.9 td=200n rise=1 targ v(trk1) val=0.9 td=200n fall=1
 meas tran rst_amp_width trig v(rst_amp) val=0.9 td=200n rise=1 targ v(rst_amp) val=0.9 td=200n fall=1
 meas tran trk2_width trig v(trk2) val=0.9 td=200n rise=1 targ v(trk2) val=0.9 td=370n fall=1
 meas tran cmp1_width trig v(cmp1) val=0.9 td=200n rise=1 targ v(cmp1) val=0.9 td=200n fall=1
 meas tran cmp2_width trig v(cmp2) val=0.9 td=200n rise=1 targ v(cmp2) val=0.9 td=200n fall=1
 meas tran cmp1_test_max max v(cmp1) from=510n to=560n
-let delay_ns = delay * 1e9
+let clock_to_output_ns = clock_to_output * 1e9
 let trk1_ns = trk1_width * 1e9
 let rst_amp_ns = rst_amp_width * 1e9
 let trk2_ns = trk2_width * 1e9
 let cmp1_ns = cmp1_width * 1e9
 let cmp2_ns = cmp2_width * 1e9
-print delay_ns trk1_ns rst_amp_ns trk2_ns cmp1_ns cmp2_ns
+print clock_to_output_ns trk1_ns rst_amp_ns trk2_ns cmp1_ns cmp2_ns
 .endc
 .end

@@ -4,14 +4,14 @@ M1 ab trk1 vss vss nfet_01v8 W=0.42 L=0.15 ; input buffer, light load on the log
 M2 ab trk1 vdd vdd pfet_01v8 W=0.84 L=0.15
 M3 a ab vss vss nfet_01v8 W=0.84 L=0.15 ; buffered trk1
 M4 a ab vdd vdd pfet_01v8 W=1.68 L=0.15
-M5 ad a vss vss nfet_01v8 W=0.42 L=1 ; delay step, long channel: 0.3 to 1 ns a step over corners
-M6 ad a vdd vdd pfet_01v8 W=0.84 L=1
-M7 a1 ad vss vss nfet_01v8 W=0.42 L=1 ; second half of the delay step
-M8 a1 ad vdd vdd pfet_01v8 W=0.84 L=1
-M9 a1d a1 vss vss nfet_01v8 W=0.42 L=1 ; next delay step
-M10 a1d a1 vdd vdd pfet_01v8 W=0.84 L=1
-M11 a2 a1d vss vss nfet_01v8 W=0.42 L=1
-M12 a2 a1d vdd vdd pfet_01v8 W=0.84 L=1
+M5 ad a vss vss nfet_01v8 W=0.42 L=0.6 ; delay step, long channel: 0.3 to 1 ns a step over corners
+M6 ad a vdd vdd pfet_01v8 W=0.84 L=0.6
+M7 a1 ad vss vss nfet_01v8 W=0.42 L=0.6 ; second half of the delay step
+M8 a1 ad vdd vdd pfet_01v8 W=0.84 L=0.6
+M9 a1d a1 vss vss nfet_01v8 W=0.42 L=0.6 ; next delay step
+M10 a1d a1 vdd vdd pfet_01v8 W=0.84 L=0.6
+M11 a2 a1d vss vss nfet_01v8 W=0.42 L=0.6
+M12 a2 a1d vdd vdd pfet_01v8 W=0.84 L=0.6
 M13 top1b a x1 vss nfet_01v8 W=1 L=0.15 ; NAND: the top plate follows the early edge down
 M14 x1 a1 vss vss nfet_01v8 W=1 L=0.15
 M15 top1b a vdd vdd pfet_01v8 W=1 L=0.15
@@ -33,10 +33,10 @@ M29 rb rst_amp vss vss nfet_01v8 W=0.42 L=0.15 ; input buffer
 M30 rb rst_amp vdd vdd pfet_01v8 W=0.84 L=0.15
 M31 r rb vss vss nfet_01v8 W=0.84 L=0.15
 M32 r rb vdd vdd pfet_01v8 W=1.68 L=0.15
-M33 rd r vss vss nfet_01v8 W=0.42 L=1 ; delay step, long channel
-M34 rd r vdd vdd pfet_01v8 W=0.84 L=1
-M35 r1 rd vss vss nfet_01v8 W=0.42 L=1
-M36 r1 rd vdd vdd pfet_01v8 W=0.84 L=1
+M33 rd r vss vss nfet_01v8 W=0.42 L=0.6 ; delay step, long channel
+M34 rd r vdd vdd pfet_01v8 W=0.84 L=0.6
+M35 r1 rd vss vss nfet_01v8 W=0.42 L=0.6
+M36 r1 rd vdd vdd pfet_01v8 W=0.84 L=0.6
 M37 rstb r x2 vss nfet_01v8 W=1 L=0.15 ; NAND: reset ends on the early edge, starts on the late one
 M38 x2 r1 vss vss nfet_01v8 W=1 L=0.15
 M39 rstb r vdd vdd pfet_01v8 W=1 L=0.15
@@ -54,24 +54,28 @@ M49 tb trk2 vss vss nfet_01v8 W=0.42 L=0.15 ; input buffer
 M50 tb trk2 vdd vdd pfet_01v8 W=0.84 L=0.15
 M51 t tb vss vss nfet_01v8 W=0.84 L=0.15
 M52 t tb vdd vdd pfet_01v8 W=1.68 L=0.15
-M53 td t vss vss nfet_01v8 W=0.42 L=1 ; delay step, long channel
-M54 td t vdd vdd pfet_01v8 W=0.84 L=1
-M55 t1 td vss vss nfet_01v8 W=0.42 L=1
-M56 t1 td vdd vdd pfet_01v8 W=0.84 L=1
-M57 t1d t1 vss vss nfet_01v8 W=0.42 L=1 ; next delay step
-M58 t1d t1 vdd vdd pfet_01v8 W=0.84 L=1
-M59 t2 t1d vss vss nfet_01v8 W=0.42 L=1
-M60 t2 t1d vdd vdd pfet_01v8 W=0.84 L=1
+M53 td t vss vss nfet_01v8 W=0.42 L=0.6 ; delay step, long channel
+M54 td t vdd vdd pfet_01v8 W=0.84 L=0.6
+M55 t1 td vss vss nfet_01v8 W=0.42 L=0.6
+M56 t1 td vdd vdd pfet_01v8 W=0.84 L=0.6
+M57 t1d t1 vss vss nfet_01v8 W=0.42 L=0.6 ; next delay step
+M58 t1d t1 vdd vdd pfet_01v8 W=0.84 L=0.6
+M59 t2 t1d vss vss nfet_01v8 W=0.42 L=0.6
+M60 t2 t1d vdd vdd pfet_01v8 W=0.84 L=0.6
 M61 top2b t x4 vss nfet_01v8 W=1 L=0.15 ; NAND: the top plate follows the early edge down
 M62 x4 t1 vss vss nfet_01v8 W=1 L=0.15
 M63 top2b t vdd vdd pfet_01v8 W=1 L=0.15
 M64 top2b t1 vdd vdd pfet_01v8 W=1 L=0.15
 M65 top2 top2b vss vss nfet_01v8 W=1 L=0.15 ; drives two top-plate gates
 M66 top2 top2b vdd vdd pfet_01v8 W=2 L=0.15
-M67 tg2b t1 vss vss nfet_01v8 W=2 L=0.15 ; fourteen PMOS gates, 180 fF
-M68 tg2b t1 vdd vdd pfet_01v8 W=4 L=0.15
-M69 tg2 tg2b vss vss nfet_01v8 W=1 L=0.15 ; fourteen NMOS gates, 40 fF
-M70 tg2 tg2b vdd vdd pfet_01v8 W=2 L=0.15
+M67 g1 t1 vss vss nfet_01v8 W=0.84 L=0.15 ; taper toward fourteen PMOS gates
+M68 g1 t1 vdd vdd pfet_01v8 W=1.68 L=0.15
+M77 g2 g1 vss vss nfet_01v8 W=2.5 L=0.15 ; taper, three times a stage
+M78 g2 g1 vdd vdd pfet_01v8 W=5 L=0.15
+M79 tg2b g2 vss vss nfet_01v8 W=8 L=0.15 ; 180 fF of PMOS gates in under 200 ps
+M80 tg2b g2 vdd vdd pfet_01v8 W=16 L=0.15
+M69 tg2 tg2b vss vss nfet_01v8 W=2 L=0.15 ; fourteen NMOS gates, 40 fF
+M70 tg2 tg2b vdd vdd pfet_01v8 W=4 L=0.15
 M71 t2o t vss vss nfet_01v8 W=0.42 L=0.15 ; NOR: the DAC waits for the late edge
 M72 t2o t2 vss vss nfet_01v8 W=0.42 L=0.15
 M73 t2o t t2s vdd pfet_01v8 W=1.68 L=0.15

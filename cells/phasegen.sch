@@ -46,45 +46,45 @@ C {lab_pin.sym} 1220 30 0 1 {name=l3D lab=a}
 C {lab_pin.sym} 1180 0 0 0 {name=l3G lab=ab}
 C {lab_pin.sym} 1220 -30 0 1 {name=l3S lab=vdd}
 C {lab_pin.sym} 1220 0 0 1 {name=l3B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M5 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M5 L=0.6 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
 C {lab_pin.sym} 1620 -30 0 1 {name=l4D lab=ad}
 C {lab_pin.sym} 1580 0 0 0 {name=l4G lab=a}
 C {lab_pin.sym} 1620 30 0 1 {name=l4S lab=vss}
 C {lab_pin.sym} 1620 0 0 1 {name=l4B lab=vss}
 T {delay step, long channel: 0.3 to 1 ns a step over corners} 1660 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M6 L=1 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=M6 L=0.6 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
 C {lab_pin.sym} 2020 30 0 1 {name=l5D lab=ad}
 C {lab_pin.sym} 1980 0 0 0 {name=l5G lab=a}
 C {lab_pin.sym} 2020 -30 0 1 {name=l5S lab=vdd}
 C {lab_pin.sym} 2020 0 0 1 {name=l5B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M7 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M7 L=0.6 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
 C {lab_pin.sym} 20 170 0 1 {name=l6D lab=a1}
 C {lab_pin.sym} -20 200 0 0 {name=l6G lab=ad}
 C {lab_pin.sym} 20 230 0 1 {name=l6S lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l6B lab=vss}
 T {second half of the delay step} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M8 L=1 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M8 L=0.6 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
 C {lab_pin.sym} 420 230 0 1 {name=l7D lab=a1}
 C {lab_pin.sym} 380 200 0 0 {name=l7G lab=ad}
 C {lab_pin.sym} 420 170 0 1 {name=l7S lab=vdd}
 C {lab_pin.sym} 420 200 0 1 {name=l7B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M9 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M9 L=0.6 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
 C {lab_pin.sym} 820 170 0 1 {name=l8D lab=a1d}
 C {lab_pin.sym} 780 200 0 0 {name=l8G lab=a1}
 C {lab_pin.sym} 820 230 0 1 {name=l8S lab=vss}
 C {lab_pin.sym} 820 200 0 1 {name=l8B lab=vss}
 T {next delay step} 860 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M10 L=1 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M10 L=0.6 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
 C {lab_pin.sym} 1220 230 0 1 {name=l9D lab=a1d}
 C {lab_pin.sym} 1180 200 0 0 {name=l9G lab=a1}
 C {lab_pin.sym} 1220 170 0 1 {name=l9S lab=vdd}
 C {lab_pin.sym} 1220 200 0 1 {name=l9B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=M11 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=M11 L=0.6 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
 C {lab_pin.sym} 1620 170 0 1 {name=l10D lab=a2}
 C {lab_pin.sym} 1580 200 0 0 {name=l10G lab=a1d}
 C {lab_pin.sym} 1620 230 0 1 {name=l10S lab=vss}
 C {lab_pin.sym} 1620 200 0 1 {name=l10B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=M12 L=1 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=M12 L=0.6 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
 C {lab_pin.sym} 2020 230 0 1 {name=l11D lab=a2}
 C {lab_pin.sym} 1980 200 0 0 {name=l11G lab=a1d}
 C {lab_pin.sym} 2020 170 0 1 {name=l11S lab=vdd}
@@ -196,23 +196,23 @@ C {lab_pin.sym} 420 1030 0 1 {name=l31D lab=r}
 C {lab_pin.sym} 380 1000 0 0 {name=l31G lab=rb}
 C {lab_pin.sym} 420 970 0 1 {name=l31S lab=vdd}
 C {lab_pin.sym} 420 1000 0 1 {name=l31B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=M33 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=M33 L=0.6 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
 C {lab_pin.sym} 820 970 0 1 {name=l32D lab=rd}
 C {lab_pin.sym} 780 1000 0 0 {name=l32G lab=r}
 C {lab_pin.sym} 820 1030 0 1 {name=l32S lab=vss}
 C {lab_pin.sym} 820 1000 0 1 {name=l32B lab=vss}
 T {delay step, long channel} 860 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=M34 L=1 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1000 0 0 {name=M34 L=0.6 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
 C {lab_pin.sym} 1220 1030 0 1 {name=l33D lab=rd}
 C {lab_pin.sym} 1180 1000 0 0 {name=l33G lab=r}
 C {lab_pin.sym} 1220 970 0 1 {name=l33S lab=vdd}
 C {lab_pin.sym} 1220 1000 0 1 {name=l33B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1000 0 0 {name=M35 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1000 0 0 {name=M35 L=0.6 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
 C {lab_pin.sym} 1620 970 0 1 {name=l34D lab=r1}
 C {lab_pin.sym} 1580 1000 0 0 {name=l34G lab=rd}
 C {lab_pin.sym} 1620 1030 0 1 {name=l34S lab=vss}
 C {lab_pin.sym} 1620 1000 0 1 {name=l34B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1000 0 0 {name=M36 L=1 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1000 0 0 {name=M36 L=0.6 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
 C {lab_pin.sym} 2020 1030 0 1 {name=l35D lab=r1}
 C {lab_pin.sym} 1980 1000 0 0 {name=l35G lab=rd}
 C {lab_pin.sym} 2020 970 0 1 {name=l35S lab=vdd}
@@ -302,44 +302,44 @@ C {lab_pin.sym} 1220 1630 0 1 {name=l51D lab=t}
 C {lab_pin.sym} 1180 1600 0 0 {name=l51G lab=tb}
 C {lab_pin.sym} 1220 1570 0 1 {name=l51S lab=vdd}
 C {lab_pin.sym} 1220 1600 0 1 {name=l51B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=M53 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=M53 L=0.6 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
 C {lab_pin.sym} 1620 1570 0 1 {name=l52D lab=td}
 C {lab_pin.sym} 1580 1600 0 0 {name=l52G lab=t}
 C {lab_pin.sym} 1620 1630 0 1 {name=l52S lab=vss}
 C {lab_pin.sym} 1620 1600 0 1 {name=l52B lab=vss}
 T {delay step, long channel} 1660 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1600 0 0 {name=M54 L=1 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1600 0 0 {name=M54 L=0.6 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
 C {lab_pin.sym} 2020 1630 0 1 {name=l53D lab=td}
 C {lab_pin.sym} 1980 1600 0 0 {name=l53G lab=t}
 C {lab_pin.sym} 2020 1570 0 1 {name=l53S lab=vdd}
 C {lab_pin.sym} 2020 1600 0 1 {name=l53B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=M55 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=M55 L=0.6 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
 C {lab_pin.sym} 20 1770 0 1 {name=l54D lab=t1}
 C {lab_pin.sym} -20 1800 0 0 {name=l54G lab=td}
 C {lab_pin.sym} 20 1830 0 1 {name=l54S lab=vss}
 C {lab_pin.sym} 20 1800 0 1 {name=l54B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=M56 L=1 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=M56 L=0.6 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
 C {lab_pin.sym} 420 1830 0 1 {name=l55D lab=t1}
 C {lab_pin.sym} 380 1800 0 0 {name=l55G lab=td}
 C {lab_pin.sym} 420 1770 0 1 {name=l55S lab=vdd}
 C {lab_pin.sym} 420 1800 0 1 {name=l55B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=M57 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=M57 L=0.6 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
 C {lab_pin.sym} 820 1770 0 1 {name=l56D lab=t1d}
 C {lab_pin.sym} 780 1800 0 0 {name=l56G lab=t1}
 C {lab_pin.sym} 820 1830 0 1 {name=l56S lab=vss}
 C {lab_pin.sym} 820 1800 0 1 {name=l56B lab=vss}
 T {next delay step} 860 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=M58 L=1 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=M58 L=0.6 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
 C {lab_pin.sym} 1220 1830 0 1 {name=l57D lab=t1d}
 C {lab_pin.sym} 1180 1800 0 0 {name=l57G lab=t1}
 C {lab_pin.sym} 1220 1770 0 1 {name=l57S lab=vdd}
 C {lab_pin.sym} 1220 1800 0 1 {name=l57B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1800 0 0 {name=M59 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1800 0 0 {name=M59 L=0.6 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
 C {lab_pin.sym} 1620 1770 0 1 {name=l58D lab=t2}
 C {lab_pin.sym} 1580 1800 0 0 {name=l58G lab=t1d}
 C {lab_pin.sym} 1620 1830 0 1 {name=l58S lab=vss}
 C {lab_pin.sym} 1620 1800 0 1 {name=l58B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1800 0 0 {name=M60 L=1 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1800 0 0 {name=M60 L=0.6 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
 C {lab_pin.sym} 2020 1830 0 1 {name=l59D lab=t2}
 C {lab_pin.sym} 1980 1800 0 0 {name=l59G lab=t1d}
 C {lab_pin.sym} 2020 1770 0 1 {name=l59S lab=vdd}
@@ -376,144 +376,166 @@ C {lab_pin.sym} 2020 2030 0 1 {name=l65D lab=top2}
 C {lab_pin.sym} 1980 2000 0 0 {name=l65G lab=top2b}
 C {lab_pin.sym} 2020 1970 0 1 {name=l65S lab=vdd}
 C {lab_pin.sym} 2020 2000 0 1 {name=l65B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=M67 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
-C {lab_pin.sym} 20 2170 0 1 {name=l66D lab=tg2b}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=M67 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
+C {lab_pin.sym} 20 2170 0 1 {name=l66D lab=g1}
 C {lab_pin.sym} -20 2200 0 0 {name=l66G lab=t1}
 C {lab_pin.sym} 20 2230 0 1 {name=l66S lab=vss}
 C {lab_pin.sym} 20 2200 0 1 {name=l66B lab=vss}
-T {fourteen PMOS gates, 180 fF} 60 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2200 0 0 {name=M68 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
-C {lab_pin.sym} 420 2230 0 1 {name=l67D lab=tg2b}
+T {taper toward fourteen PMOS gates} 60 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2200 0 0 {name=M68 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726}
+C {lab_pin.sym} 420 2230 0 1 {name=l67D lab=g1}
 C {lab_pin.sym} 380 2200 0 0 {name=l67G lab=t1}
 C {lab_pin.sym} 420 2170 0 1 {name=l67S lab=vdd}
 C {lab_pin.sym} 420 2200 0 1 {name=l67B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2200 0 0 {name=M69 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}
-C {lab_pin.sym} 820 2170 0 1 {name=l68D lab=tg2}
-C {lab_pin.sym} 780 2200 0 0 {name=l68G lab=tg2b}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2200 0 0 {name=M77 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116}
+C {lab_pin.sym} 820 2170 0 1 {name=l68D lab=g2}
+C {lab_pin.sym} 780 2200 0 0 {name=l68G lab=g1}
 C {lab_pin.sym} 820 2230 0 1 {name=l68S lab=vss}
 C {lab_pin.sym} 820 2200 0 1 {name=l68B lab=vss}
-T {fourteen NMOS gates, 40 fF} 860 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2200 0 0 {name=M70 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
-C {lab_pin.sym} 1220 2230 0 1 {name=l69D lab=tg2}
-C {lab_pin.sym} 1180 2200 0 0 {name=l69G lab=tg2b}
+T {taper, three times a stage} 860 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2200 0 0 {name=M78 L=0.15 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058}
+C {lab_pin.sym} 1220 2230 0 1 {name=l69D lab=g2}
+C {lab_pin.sym} 1180 2200 0 0 {name=l69G lab=g1}
 C {lab_pin.sym} 1220 2170 0 1 {name=l69S lab=vdd}
 C {lab_pin.sym} 1220 2200 0 1 {name=l69B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2200 0 0 {name=M71 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
-C {lab_pin.sym} 1620 2170 0 1 {name=l70D lab=t2o}
-C {lab_pin.sym} 1580 2200 0 0 {name=l70G lab=t}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2200 0 0 {name=M79 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625}
+C {lab_pin.sym} 1620 2170 0 1 {name=l70D lab=tg2b}
+C {lab_pin.sym} 1580 2200 0 0 {name=l70G lab=g2}
 C {lab_pin.sym} 1620 2230 0 1 {name=l70S lab=vss}
 C {lab_pin.sym} 1620 2200 0 1 {name=l70B lab=vss}
-T {NOR: the DAC waits for the late edge} 1660 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 2200 0 0 {name=M72 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
-C {lab_pin.sym} 2020 2170 0 1 {name=l71D lab=t2o}
-C {lab_pin.sym} 1980 2200 0 0 {name=l71G lab=t2}
-C {lab_pin.sym} 2020 2230 0 1 {name=l71S lab=vss}
-C {lab_pin.sym} 2020 2200 0 1 {name=l71B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=M73 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726}
-C {lab_pin.sym} 20 2430 0 1 {name=l72D lab=t2o}
-C {lab_pin.sym} -20 2400 0 0 {name=l72G lab=t}
-C {lab_pin.sym} 20 2370 0 1 {name=l72S lab=t2s}
-C {lab_pin.sym} 20 2400 0 1 {name=l72B lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2400 0 0 {name=M74 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726}
-C {lab_pin.sym} 420 2430 0 1 {name=l73D lab=t2s}
-C {lab_pin.sym} 380 2400 0 0 {name=l73G lab=t2}
+T {180 fF of PMOS gates in under 200 ps} 1660 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 2200 0 0 {name=M80 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.01812 nrs=0.01812}
+C {lab_pin.sym} 2020 2230 0 1 {name=l71D lab=tg2b}
+C {lab_pin.sym} 1980 2200 0 0 {name=l71G lab=g2}
+C {lab_pin.sym} 2020 2170 0 1 {name=l71S lab=vdd}
+C {lab_pin.sym} 2020 2200 0 1 {name=l71B lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=M69 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
+C {lab_pin.sym} 20 2370 0 1 {name=l72D lab=tg2}
+C {lab_pin.sym} -20 2400 0 0 {name=l72G lab=tg2b}
+C {lab_pin.sym} 20 2430 0 1 {name=l72S lab=vss}
+C {lab_pin.sym} 20 2400 0 1 {name=l72B lab=vss}
+T {fourteen NMOS gates, 40 fF} 60 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2400 0 0 {name=M70 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {lab_pin.sym} 420 2430 0 1 {name=l73D lab=tg2}
+C {lab_pin.sym} 380 2400 0 0 {name=l73G lab=tg2b}
 C {lab_pin.sym} 420 2370 0 1 {name=l73S lab=vdd}
 C {lab_pin.sym} 420 2400 0 1 {name=l73B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2400 0 0 {name=M75 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}
-C {lab_pin.sym} 820 2370 0 1 {name=l74D lab=trkd2}
-C {lab_pin.sym} 780 2400 0 0 {name=l74G lab=t2o}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2400 0 0 {name=M71 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
+C {lab_pin.sym} 820 2370 0 1 {name=l74D lab=t2o}
+C {lab_pin.sym} 780 2400 0 0 {name=l74G lab=t}
 C {lab_pin.sym} 820 2430 0 1 {name=l74S lab=vss}
 C {lab_pin.sym} 820 2400 0 1 {name=l74B lab=vss}
-T {drives six NOR gates and the dummy} 860 2440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2400 0 0 {name=M76 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
-C {lab_pin.sym} 1220 2430 0 1 {name=l75D lab=trkd2}
-C {lab_pin.sym} 1180 2400 0 0 {name=l75G lab=t2o}
-C {lab_pin.sym} 1220 2370 0 1 {name=l75S lab=vdd}
-C {lab_pin.sym} 1220 2400 0 1 {name=l75B lab=vdd}
-C {capa.sym} 1600 2400 0 0 {name=Cw1 m=1 value=4f}
-C {lab_pin.sym} 1600 2370 0 1 {name=l76p lab=top1}
-C {lab_pin.sym} 1600 2430 0 1 {name=l76m lab=vss}
-T {to both stage-1 top-plate gates} 1660 2440 0 0 0.2 0.2 {}
-C {capa.sym} 2000 2400 0 0 {name=Cw2 m=1 value=4f}
-C {lab_pin.sym} 2000 2370 0 1 {name=l77p lab=top1b}
-C {lab_pin.sym} 2000 2430 0 1 {name=l77m lab=vss}
-T {same} 2060 2440 0 0 0.2 0.2 {}
-C {capa.sym} 0 2600 0 0 {name=Cw3 m=1 value=6f}
-C {lab_pin.sym} 0 2570 0 1 {name=l78p lab=smp1}
-C {lab_pin.sym} 0 2630 0 1 {name=l78m lab=vss}
-T {to both bootstraps} 60 2640 0 0 0.2 0.2 {}
-C {capa.sym} 400 2600 0 0 {name=Cw4 m=1 value=6f}
-C {lab_pin.sym} 400 2570 0 1 {name=l79p lab=smp1b}
-C {lab_pin.sym} 400 2630 0 1 {name=l79m lab=vss}
-T {same} 460 2640 0 0 0.2 0.2 {}
-C {capa.sym} 800 2600 0 0 {name=Cw5 m=1 value=6f}
-C {lab_pin.sym} 800 2570 0 1 {name=l80p lab=trkd1}
+T {NOR: the DAC waits for the late edge} 860 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2400 0 0 {name=M72 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
+C {lab_pin.sym} 1220 2370 0 1 {name=l75D lab=t2o}
+C {lab_pin.sym} 1180 2400 0 0 {name=l75G lab=t2}
+C {lab_pin.sym} 1220 2430 0 1 {name=l75S lab=vss}
+C {lab_pin.sym} 1220 2400 0 1 {name=l75B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2400 0 0 {name=M73 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726}
+C {lab_pin.sym} 1620 2430 0 1 {name=l76D lab=t2o}
+C {lab_pin.sym} 1580 2400 0 0 {name=l76G lab=t}
+C {lab_pin.sym} 1620 2370 0 1 {name=l76S lab=t2s}
+C {lab_pin.sym} 1620 2400 0 1 {name=l76B lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 2400 0 0 {name=M74 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726}
+C {lab_pin.sym} 2020 2430 0 1 {name=l77D lab=t2s}
+C {lab_pin.sym} 1980 2400 0 0 {name=l77G lab=t2}
+C {lab_pin.sym} 2020 2370 0 1 {name=l77S lab=vdd}
+C {lab_pin.sym} 2020 2400 0 1 {name=l77B lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2600 0 0 {name=M75 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}
+C {lab_pin.sym} 20 2570 0 1 {name=l78D lab=trkd2}
+C {lab_pin.sym} -20 2600 0 0 {name=l78G lab=t2o}
+C {lab_pin.sym} 20 2630 0 1 {name=l78S lab=vss}
+C {lab_pin.sym} 20 2600 0 1 {name=l78B lab=vss}
+T {drives six NOR gates and the dummy} 60 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2600 0 0 {name=M76 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
+C {lab_pin.sym} 420 2630 0 1 {name=l79D lab=trkd2}
+C {lab_pin.sym} 380 2600 0 0 {name=l79G lab=t2o}
+C {lab_pin.sym} 420 2570 0 1 {name=l79S lab=vdd}
+C {lab_pin.sym} 420 2600 0 1 {name=l79B lab=vdd}
+C {capa.sym} 800 2600 0 0 {name=Cw1 m=1 value=4f}
+C {lab_pin.sym} 800 2570 0 1 {name=l80p lab=top1}
 C {lab_pin.sym} 800 2630 0 1 {name=l80m lab=vss}
-T {along the stage-1 switch bank} 860 2640 0 0 0.2 0.2 {}
-C {capa.sym} 1200 2600 0 0 {name=Cw6 m=1 value=5f}
-C {lab_pin.sym} 1200 2570 0 1 {name=l81p lab=rst}
+T {to both stage-1 top-plate gates} 860 2640 0 0 0.2 0.2 {}
+C {capa.sym} 1200 2600 0 0 {name=Cw2 m=1 value=4f}
+C {lab_pin.sym} 1200 2570 0 1 {name=l81p lab=top1b}
 C {lab_pin.sym} 1200 2630 0 1 {name=l81m lab=vss}
-T {into the amplifier} 1260 2640 0 0 0.2 0.2 {}
-C {capa.sym} 1600 2600 0 0 {name=Cw7 m=1 value=5f}
-C {lab_pin.sym} 1600 2570 0 1 {name=l82p lab=rstb}
+T {same} 1260 2640 0 0 0.2 0.2 {}
+C {capa.sym} 1600 2600 0 0 {name=Cw3 m=1 value=6f}
+C {lab_pin.sym} 1600 2570 0 1 {name=l82p lab=smp1}
 C {lab_pin.sym} 1600 2630 0 1 {name=l82m lab=vss}
-T {same} 1660 2640 0 0 0.2 0.2 {}
-C {capa.sym} 2000 2600 0 0 {name=Cw8 m=1 value=5f}
-C {lab_pin.sym} 2000 2570 0 1 {name=l83p lab=amp}
+T {to both bootstraps} 1660 2640 0 0 0.2 0.2 {}
+C {capa.sym} 2000 2600 0 0 {name=Cw4 m=1 value=6f}
+C {lab_pin.sym} 2000 2570 0 1 {name=l83p lab=smp1b}
 C {lab_pin.sym} 2000 2630 0 1 {name=l83m lab=vss}
 T {same} 2060 2640 0 0 0.2 0.2 {}
-C {capa.sym} 0 2800 0 0 {name=Cw9 m=1 value=5f}
-C {lab_pin.sym} 0 2770 0 1 {name=l84p lab=ampb}
+C {capa.sym} 0 2800 0 0 {name=Cw5 m=1 value=6f}
+C {lab_pin.sym} 0 2770 0 1 {name=l84p lab=trkd1}
 C {lab_pin.sym} 0 2830 0 1 {name=l84m lab=vss}
-T {same} 60 2840 0 0 0.2 0.2 {}
-C {capa.sym} 400 2800 0 0 {name=Cw10 m=1 value=4f}
-C {lab_pin.sym} 400 2770 0 1 {name=l85p lab=top2}
+T {along the stage-1 switch bank} 60 2840 0 0 0.2 0.2 {}
+C {capa.sym} 400 2800 0 0 {name=Cw6 m=1 value=5f}
+C {lab_pin.sym} 400 2770 0 1 {name=l85p lab=rst}
 C {lab_pin.sym} 400 2830 0 1 {name=l85m lab=vss}
-T {to both stage-2 top-plate gates} 460 2840 0 0 0.2 0.2 {}
-C {capa.sym} 800 2800 0 0 {name=Cw11 m=1 value=4f}
-C {lab_pin.sym} 800 2770 0 1 {name=l86p lab=top2b}
+T {into the amplifier} 460 2840 0 0 0.2 0.2 {}
+C {capa.sym} 800 2800 0 0 {name=Cw7 m=1 value=5f}
+C {lab_pin.sym} 800 2770 0 1 {name=l86p lab=rstb}
 C {lab_pin.sym} 800 2830 0 1 {name=l86m lab=vss}
 T {same} 860 2840 0 0 0.2 0.2 {}
-C {capa.sym} 1200 2800 0 0 {name=Cw12 m=1 value=10f}
-C {lab_pin.sym} 1200 2770 0 1 {name=l87p lab=tg2}
+C {capa.sym} 1200 2800 0 0 {name=Cw8 m=1 value=5f}
+C {lab_pin.sym} 1200 2770 0 1 {name=l87p lab=amp}
 C {lab_pin.sym} 1200 2830 0 1 {name=l87m lab=vss}
-T {along fourteen transmission gates} 1260 2840 0 0 0.2 0.2 {}
-C {capa.sym} 1600 2800 0 0 {name=Cw13 m=1 value=10f}
-C {lab_pin.sym} 1600 2770 0 1 {name=l88p lab=tg2b}
+T {same} 1260 2840 0 0 0.2 0.2 {}
+C {capa.sym} 1600 2800 0 0 {name=Cw9 m=1 value=5f}
+C {lab_pin.sym} 1600 2770 0 1 {name=l88p lab=ampb}
 C {lab_pin.sym} 1600 2830 0 1 {name=l88m lab=vss}
 T {same} 1660 2840 0 0 0.2 0.2 {}
-C {capa.sym} 2000 2800 0 0 {name=Cw14 m=1 value=8f}
-C {lab_pin.sym} 2000 2770 0 1 {name=l89p lab=trkd2}
+C {capa.sym} 2000 2800 0 0 {name=Cw10 m=1 value=4f}
+C {lab_pin.sym} 2000 2770 0 1 {name=l89p lab=top2}
 C {lab_pin.sym} 2000 2830 0 1 {name=l89m lab=vss}
-T {along the stage-2 switch bank} 2060 2840 0 0 0.2 0.2 {}
-C {capa.sym} 0 3000 0 0 {name=Cw15 m=1 value=2f}
-C {lab_pin.sym} 0 2970 0 1 {name=l90p lab=ad}
+T {to both stage-2 top-plate gates} 2060 2840 0 0 0.2 0.2 {}
+C {capa.sym} 0 3000 0 0 {name=Cw11 m=1 value=4f}
+C {lab_pin.sym} 0 2970 0 1 {name=l90p lab=top2b}
 C {lab_pin.sym} 0 3030 0 1 {name=l90m lab=vss}
-T {delay nodes} 60 3040 0 0 0.2 0.2 {}
-C {capa.sym} 400 3000 0 0 {name=Cw16 m=1 value=2f}
-C {lab_pin.sym} 400 2970 0 1 {name=l91p lab=a1}
+T {same} 60 3040 0 0 0.2 0.2 {}
+C {capa.sym} 400 3000 0 0 {name=Cw12 m=1 value=10f}
+C {lab_pin.sym} 400 2970 0 1 {name=l91p lab=tg2}
 C {lab_pin.sym} 400 3030 0 1 {name=l91m lab=vss}
-C {capa.sym} 800 3000 0 0 {name=Cw17 m=1 value=2f}
-C {lab_pin.sym} 800 2970 0 1 {name=l92p lab=a1d}
+T {along fourteen transmission gates} 460 3040 0 0 0.2 0.2 {}
+C {capa.sym} 800 3000 0 0 {name=Cw13 m=1 value=10f}
+C {lab_pin.sym} 800 2970 0 1 {name=l92p lab=tg2b}
 C {lab_pin.sym} 800 3030 0 1 {name=l92m lab=vss}
-C {capa.sym} 1200 3000 0 0 {name=Cw18 m=1 value=2f}
-C {lab_pin.sym} 1200 2970 0 1 {name=l93p lab=a2}
+T {same} 860 3040 0 0 0.2 0.2 {}
+C {capa.sym} 1200 3000 0 0 {name=Cw14 m=1 value=8f}
+C {lab_pin.sym} 1200 2970 0 1 {name=l93p lab=trkd2}
 C {lab_pin.sym} 1200 3030 0 1 {name=l93m lab=vss}
-C {capa.sym} 1600 3000 0 0 {name=Cw19 m=1 value=2f}
-C {lab_pin.sym} 1600 2970 0 1 {name=l94p lab=rd}
+T {along the stage-2 switch bank} 1260 3040 0 0 0.2 0.2 {}
+C {capa.sym} 1600 3000 0 0 {name=Cw15 m=1 value=2f}
+C {lab_pin.sym} 1600 2970 0 1 {name=l94p lab=ad}
 C {lab_pin.sym} 1600 3030 0 1 {name=l94m lab=vss}
-C {capa.sym} 2000 3000 0 0 {name=Cw20 m=1 value=2f}
-C {lab_pin.sym} 2000 2970 0 1 {name=l95p lab=r1}
+T {delay nodes} 1660 3040 0 0 0.2 0.2 {}
+C {capa.sym} 2000 3000 0 0 {name=Cw16 m=1 value=2f}
+C {lab_pin.sym} 2000 2970 0 1 {name=l95p lab=a1}
 C {lab_pin.sym} 2000 3030 0 1 {name=l95m lab=vss}
-C {capa.sym} 0 3200 0 0 {name=Cw21 m=1 value=2f}
-C {lab_pin.sym} 0 3170 0 1 {name=l96p lab=td}
+C {capa.sym} 0 3200 0 0 {name=Cw17 m=1 value=2f}
+C {lab_pin.sym} 0 3170 0 1 {name=l96p lab=a1d}
 C {lab_pin.sym} 0 3230 0 1 {name=l96m lab=vss}
-C {capa.sym} 400 3200 0 0 {name=Cw22 m=1 value=2f}
-C {lab_pin.sym} 400 3170 0 1 {name=l97p lab=t1}
+C {capa.sym} 400 3200 0 0 {name=Cw18 m=1 value=2f}
+C {lab_pin.sym} 400 3170 0 1 {name=l97p lab=a2}
 C {lab_pin.sym} 400 3230 0 1 {name=l97m lab=vss}
-C {capa.sym} 800 3200 0 0 {name=Cw23 m=1 value=2f}
-C {lab_pin.sym} 800 3170 0 1 {name=l98p lab=t1d}
+C {capa.sym} 800 3200 0 0 {name=Cw19 m=1 value=2f}
+C {lab_pin.sym} 800 3170 0 1 {name=l98p lab=rd}
 C {lab_pin.sym} 800 3230 0 1 {name=l98m lab=vss}
-C {capa.sym} 1200 3200 0 0 {name=Cw24 m=1 value=2f}
-C {lab_pin.sym} 1200 3170 0 1 {name=l99p lab=t2}
+C {capa.sym} 1200 3200 0 0 {name=Cw20 m=1 value=2f}
+C {lab_pin.sym} 1200 3170 0 1 {name=l99p lab=r1}
 C {lab_pin.sym} 1200 3230 0 1 {name=l99m lab=vss}
+C {capa.sym} 1600 3200 0 0 {name=Cw21 m=1 value=2f}
+C {lab_pin.sym} 1600 3170 0 1 {name=l100p lab=td}
+C {lab_pin.sym} 1600 3230 0 1 {name=l100m lab=vss}
+C {capa.sym} 2000 3200 0 0 {name=Cw22 m=1 value=2f}
+C {lab_pin.sym} 2000 3170 0 1 {name=l101p lab=t1}
+C {lab_pin.sym} 2000 3230 0 1 {name=l101m lab=vss}
+C {capa.sym} 0 3400 0 0 {name=Cw23 m=1 value=2f}
+C {lab_pin.sym} 0 3370 0 1 {name=l102p lab=t1d}
+C {lab_pin.sym} 0 3430 0 1 {name=l102m lab=vss}
+C {capa.sym} 400 3400 0 0 {name=Cw24 m=1 value=2f}
+C {lab_pin.sym} 400 3370 0 1 {name=l103p lab=t2}
+C {lab_pin.sym} 400 3430 0 1 {name=l103m lab=vss}

@@ -1,4 +1,4 @@
-// Reset testbench: no output bit of sar_ctrl may be X or Z once reset has been asserted.
+// Reset testbench that fails on any unknown output bit of sar_ctrl after reset.
 
 `timescale 1ns / 1ps
 

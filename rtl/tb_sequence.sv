@@ -1,4 +1,4 @@
-// Sequence testbench: every output of sar_ctrl checked in both halves of every cycle.
+// Sequence testbench that checks every output of sar_ctrl in both halves of every cycle.
 
 `timescale 1ns / 1ps
 

@@ -1,0 +1,87 @@
+.ports io:inp io:inn out:outp out:outn in:vcm in:rst in:rstb in:amp in:ampb in:ibias io:vdd io:vss
+
+* BIAS
+MB1 ibias ibias vss vss nfet_01v8 W=4 L=1 ; diode for the 10 uA reference, 2.5 uA per square like every mirror below
+MB2 pb ibias vss vss nfet_01v8 W=4 L=1 ; 10 uA into the PMOS load reference
+MB3 pb pb vdd vdd pfet_01v8_lvt W=17 L=2 nf=2 ; PMOS reference, sized so the loads carry 34 uA and the control devices the rest
+Cw1 pb vss 3f ; wire estimate
+
+* INPUT STAGE
+MT tail ibias vss vss nfet_01v8 W=32 L=1 nf=8 ; 80 uA tail, 0.11 V saturation voltage at ss_cold under an lvt pair
+M1 gn inp tail vss nfet_01v8_lvt W=32 L=0.75 nf=8 ; 24 um2 for 1.1 mV offset sigma, weak inversion for gm and tail headroom
+M2 gp inn tail vss nfet_01v8_lvt W=32 L=0.75 nf=8 ; matched to M1
+M3 gn pb vdd vdd pfet_01v8_lvt W=56 L=2 nf=7 ; fixed load, 35 of the 40 uA, long for first-stage gain
+M4 gp pb vdd vdd pfet_01v8_lvt W=56 L=2 nf=7 ; matched to M3
+M5 gn cmfb vdd vdd pfet_01v8_lvt W=8 L=2 ; common-mode control, an eighth of the load current
+M6 gp cmfb vdd vdd pfet_01v8_lvt W=8 L=2 ; matched to M5
+Cw2 tail vss 5f ; wire estimate
+Cw3 gn vss 5f ; wire estimate
+Cw4 gp vss 5f ; wire estimate
+
+* OUTPUT STAGE
+M7 outn gn vdd vdd pfet_01v8_lvt W=80 L=1 nf=16 ; 110 uA driver, L=1 for second-stage gain
+M8 outp gp vdd vdd pfet_01v8_lvt W=80 L=1 nf=16 ; matched to M7
+M9 outn ibias vss vss nfet_01v8 W=44 L=1 nf=11 ; 110 uA sink
+M10 outp ibias vss vss nfet_01v8 W=44 L=1 nf=11 ; matched to M9
+RZ1 gn zn vss res_high_po W=1.41 L=8 ; Miller zero moved into the left half plane
+RZ2 gp zp vss res_high_po W=1.41 L=8 ; matched to RZ1
+CC1 zn outn cap_mim_m3_1 W=14 L=14 ; Miller capacitor for 27 MHz loop crossover at tt
+CC2 zp outp cap_mim_m3_1 W=14 L=14 ; matched to CC1
+Cw5 zn vss 2f ; wire estimate
+Cw6 zp vss 2f ; wire estimate
+Cw7 outp vss 10f ; wire estimate
+Cw8 outn vss 10f ; wire estimate
+
+* COMMON-MODE FEEDBACK
+MC1 cmfb sense ctail vss nfet_01v8_lvt W=8 L=1 nf=2 ; sense side of the error pair
+MC2 cmo vcm ctail vss nfet_01v8_lvt W=8 L=1 nf=2 ; reference side
+MC3 cmfb cmfb vdd vdd pfet_01v8_lvt W=8 L=2 ; diode, 1:1 into M5 and M6
+MC4 cmo cmo vdd vdd pfet_01v8_lvt W=8 L=2 ; diode, keeps MC2 at the same drain voltage
+MCT ctail ibias vss vss nfet_01v8 W=4 L=1 ; 10 uA error-pair tail
+RS1 sp sense vss res_high_po W=0.35 L=540 ; 500 kOhm sense, ten times the output resistance
+RS2 sn sense vss res_high_po W=0.35 L=540 ; matched to RS1
+CS1 sp sense cap_mim_m3_1 W=5 L=5 ; sense bypass, keeps the sense node free of a pole
+CS2 sn sense cap_mim_m3_1 W=5 L=5 ; matched to CS1
+Cw9 sense vss 3f ; wire estimate
+Cw10 cmfb vss 3f ; wire estimate
+Cw11 ctail vss 2f ; wire estimate
+Cw12 cmo vss 2f ; wire estimate
+Cw13 sp vss 2f ; wire estimate
+Cw14 sn vss 2f ; wire estimate
+
+* SENSE TAPS
+* The taps are closed in both phases and open only in the gap between them, where a testbench can insert a probe.
+MS1 outp rst sp vss nfet_01v8_lvt W=2 L=0.15 ; reset-phase tap
+MS2 outp rstb sp vdd pfet_01v8_lvt W=4 L=0.35 ; reset-phase tap
+MS3 outp amp sp vss nfet_01v8_lvt W=2 L=0.15 ; amplification-phase tap
+MS4 outp ampb sp vdd pfet_01v8_lvt W=4 L=0.35 ; amplification-phase tap
+MS5 outn rst sn vss nfet_01v8_lvt W=2 L=0.15 ; reset-phase tap
+MS6 outn rstb sn vdd pfet_01v8_lvt W=4 L=0.35 ; reset-phase tap
+MS7 outn amp sn vss nfet_01v8_lvt W=2 L=0.15 ; amplification-phase tap
+MS8 outn ampb sn vdd pfet_01v8_lvt W=4 L=0.35 ; amplification-phase tap
+
+* FEEDBACK CAPACITORS
+CF1 fp outp cap_mim_m3_1 W=5.44 L=5.44 ; Cf unit 1 of 2, top plate on the summing side
+CF2 fp outp cap_mim_m3_1 W=5.44 L=5.44 ; Cf unit 2 of 2
+CF3 fn outn cap_mim_m3_1 W=5.44 L=5.44 ; Cf unit 1 of 2
+CF4 fn outn cap_mim_m3_1 W=5.44 L=5.44 ; Cf unit 2 of 2
+MF1 fp amp inp vss nfet_01v8_lvt W=4 L=0.15 nf=2 ; Cf to the summing node, two tgates wide for 3 kOhm at ss_cold
+MF2 fp ampb inp vdd pfet_01v8_lvt W=8 L=0.35 nf=2 ; Cf to the summing node
+MF3 fn amp inn vss nfet_01v8_lvt W=4 L=0.15 nf=2 ; Cf to the summing node
+MF4 fn ampb inn vdd pfet_01v8_lvt W=8 L=0.35 nf=2 ; Cf to the summing node
+MF5 fp rst vcm vss nfet_01v8_lvt W=1 L=0.15 ; Cf reset, small for little charge injection
+MF6 fp rstb vcm vdd pfet_01v8_lvt W=2 L=0.35 ; Cf reset
+MF7 fn rst vcm vss nfet_01v8_lvt W=1 L=0.15 ; Cf reset
+MF8 fn rstb vcm vdd pfet_01v8_lvt W=2 L=0.35 ; Cf reset
+Cw15 fp vss 3f ; wire estimate
+Cw16 fn vss 3f ; wire estimate
+
+* RESET
+MR1 gn rst gp vss nfet_01v8_lvt W=1 L=0.15 ; first-stage short
+MR2 gn rstb gp vdd pfet_01v8_lvt W=2 L=0.35 ; first-stage short
+MR3 outp rst outn vss nfet_01v8_lvt W=2 L=0.15 ; output short
+MR4 outp rstb outn vdd pfet_01v8_lvt W=4 L=0.35 ; output short
+MR5 outp rst vcm vss nfet_01v8_lvt W=2 L=0.15 ; output to vcm
+MR6 outp rstb vcm vdd pfet_01v8_lvt W=4 L=0.35 ; output to vcm
+MR7 outn rst vcm vss nfet_01v8_lvt W=2 L=0.15 ; output to vcm
+MR8 outn rstb vcm vdd pfet_01v8_lvt W=4 L=0.35 ; output to vcm

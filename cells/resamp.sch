@@ -1,0 +1,393 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Typed out by tools/schgen.py from resamp.cir; edit that file, not this one.} 0 -200 0 0 0.4 0.4 {}
+C {iopin.sym} -300 0 0 0 {name=p0 lab=inp}
+C {iopin.sym} -300 40 0 0 {name=p1 lab=inn}
+C {opin.sym} -300 80 0 0 {name=p2 lab=outp}
+C {opin.sym} -300 120 0 0 {name=p3 lab=outn}
+C {ipin.sym} -300 160 0 0 {name=p4 lab=vcm}
+C {ipin.sym} -300 200 0 0 {name=p5 lab=rst}
+C {ipin.sym} -300 240 0 0 {name=p6 lab=rstb}
+C {ipin.sym} -300 280 0 0 {name=p7 lab=amp}
+C {ipin.sym} -300 320 0 0 {name=p8 lab=ampb}
+C {ipin.sym} -300 360 0 0 {name=p9 lab=ibias}
+C {iopin.sym} -300 400 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -300 440 0 0 {name=p11 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {lab_pin.sym} 20 -30 0 1 {name=l0D lab=ibias}
+C {lab_pin.sym} -20 0 0 0 {name=l0G lab=ibias}
+C {lab_pin.sym} 20 30 0 1 {name=l0S lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l0B lab=vss}
+T {diode for the 10 uA reference, 2.5 uA per square like every mirror below} 60 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MB2 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {lab_pin.sym} 420 -30 0 1 {name=l1D lab=pb}
+C {lab_pin.sym} 380 0 0 0 {name=l1G lab=ibias}
+C {lab_pin.sym} 420 30 0 1 {name=l1S lab=vss}
+C {lab_pin.sym} 420 0 0 1 {name=l1B lab=vss}
+T {10 uA into the PMOS load reference} 460 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MB3 L=2 W=17 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=2.465 as=4.93 pd=17.58 ps=35.16 nrd=0.01706 nrs=0.01706}
+C {lab_pin.sym} 820 30 0 1 {name=l2D lab=pb}
+C {lab_pin.sym} 780 0 0 0 {name=l2G lab=pb}
+C {lab_pin.sym} 820 -30 0 1 {name=l2S lab=vdd}
+C {lab_pin.sym} 820 0 0 1 {name=l2B lab=vdd}
+T {PMOS reference, sized so the loads carry 34 uA and the control devices the rest} 860 40 0 0 0.2 0.2 {}
+C {capa.sym} 1200 0 0 0 {name=Cw1 m=1 value=3f}
+C {lab_pin.sym} 1200 -30 0 1 {name=l3p lab=pb}
+C {lab_pin.sym} 1200 30 0 1 {name=l3m lab=vss}
+T {wire estimate} 1260 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MT L=1 W=32 nf=8 mult=1 model=nfet_01v8 spiceprefix=X ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009062 nrs=0.009062}
+C {lab_pin.sym} 1620 -30 0 1 {name=l4D lab=tail}
+C {lab_pin.sym} 1580 0 0 0 {name=l4G lab=ibias}
+C {lab_pin.sym} 1620 30 0 1 {name=l4S lab=vss}
+C {lab_pin.sym} 1620 0 0 1 {name=l4B lab=vss}
+T {80 uA tail, 0.11 V saturation voltage at ss_cold under an lvt pair} 1660 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=M1 L=0.75 W=32 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009062 nrs=0.009062}
+C {lab_pin.sym} 2020 -30 0 1 {name=l5D lab=gn}
+C {lab_pin.sym} 1980 0 0 0 {name=l5G lab=inp}
+C {lab_pin.sym} 2020 30 0 1 {name=l5S lab=tail}
+C {lab_pin.sym} 2020 0 0 1 {name=l5B lab=vss}
+T {24 um2 for 1.1 mV offset sigma, weak inversion for gm and tail headroom} 2060 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M2 L=0.75 W=32 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009062 nrs=0.009062}
+C {lab_pin.sym} 20 170 0 1 {name=l6D lab=gp}
+C {lab_pin.sym} -20 200 0 0 {name=l6G lab=inn}
+C {lab_pin.sym} 20 230 0 1 {name=l6S lab=tail}
+C {lab_pin.sym} 20 200 0 1 {name=l6B lab=vss}
+T {matched to M1} 60 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=M3 L=2 W=56 nf=7 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=9.28 as=9.28 pd=66.32 ps=66.32 nrd=0.005179 nrs=0.005179}
+C {lab_pin.sym} 420 230 0 1 {name=l7D lab=gn}
+C {lab_pin.sym} 380 200 0 0 {name=l7G lab=pb}
+C {lab_pin.sym} 420 170 0 1 {name=l7S lab=vdd}
+C {lab_pin.sym} 420 200 0 1 {name=l7B lab=vdd}
+T {fixed load, 35 of the 40 uA, long for first-stage gain} 460 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 200 0 0 {name=M4 L=2 W=56 nf=7 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=9.28 as=9.28 pd=66.32 ps=66.32 nrd=0.005179 nrs=0.005179}
+C {lab_pin.sym} 820 230 0 1 {name=l8D lab=gp}
+C {lab_pin.sym} 780 200 0 0 {name=l8G lab=pb}
+C {lab_pin.sym} 820 170 0 1 {name=l8S lab=vdd}
+C {lab_pin.sym} 820 200 0 1 {name=l8B lab=vdd}
+T {matched to M3} 860 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 200 0 0 {name=M5 L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625}
+C {lab_pin.sym} 1220 230 0 1 {name=l9D lab=gn}
+C {lab_pin.sym} 1180 200 0 0 {name=l9G lab=cmfb}
+C {lab_pin.sym} 1220 170 0 1 {name=l9S lab=vdd}
+C {lab_pin.sym} 1220 200 0 1 {name=l9B lab=vdd}
+T {common-mode control, an eighth of the load current} 1260 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 200 0 0 {name=M6 L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625}
+C {lab_pin.sym} 1620 230 0 1 {name=l10D lab=gp}
+C {lab_pin.sym} 1580 200 0 0 {name=l10G lab=cmfb}
+C {lab_pin.sym} 1620 170 0 1 {name=l10S lab=vdd}
+C {lab_pin.sym} 1620 200 0 1 {name=l10B lab=vdd}
+T {matched to M5} 1660 240 0 0 0.2 0.2 {}
+C {capa.sym} 2000 200 0 0 {name=Cw2 m=1 value=5f}
+C {lab_pin.sym} 2000 170 0 1 {name=l11p lab=tail}
+C {lab_pin.sym} 2000 230 0 1 {name=l11m lab=vss}
+T {wire estimate} 2060 240 0 0 0.2 0.2 {}
+C {capa.sym} 0 400 0 0 {name=Cw3 m=1 value=5f}
+C {lab_pin.sym} 0 370 0 1 {name=l12p lab=gn}
+C {lab_pin.sym} 0 430 0 1 {name=l12m lab=vss}
+T {wire estimate} 60 440 0 0 0.2 0.2 {}
+C {capa.sym} 400 400 0 0 {name=Cw4 m=1 value=5f}
+C {lab_pin.sym} 400 370 0 1 {name=l13p lab=gp}
+C {lab_pin.sym} 400 430 0 1 {name=l13m lab=vss}
+T {wire estimate} 460 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 400 0 0 {name=M7 L=1 W=80 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625}
+C {lab_pin.sym} 820 430 0 1 {name=l14D lab=outn}
+C {lab_pin.sym} 780 400 0 0 {name=l14G lab=gn}
+C {lab_pin.sym} 820 370 0 1 {name=l14S lab=vdd}
+C {lab_pin.sym} 820 400 0 1 {name=l14B lab=vdd}
+T {110 uA driver, L=1 for second-stage gain} 860 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 400 0 0 {name=M8 L=1 W=80 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625}
+C {lab_pin.sym} 1220 430 0 1 {name=l15D lab=outp}
+C {lab_pin.sym} 1180 400 0 0 {name=l15G lab=gp}
+C {lab_pin.sym} 1220 370 0 1 {name=l15S lab=vdd}
+C {lab_pin.sym} 1220 400 0 1 {name=l15B lab=vdd}
+T {matched to M7} 1260 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=M9 L=1 W=44 nf=11 mult=1 model=nfet_01v8 spiceprefix=X ad=6.96 as=6.96 pd=51.48 ps=51.48 nrd=0.006591 nrs=0.006591}
+C {lab_pin.sym} 1620 370 0 1 {name=l16D lab=outn}
+C {lab_pin.sym} 1580 400 0 0 {name=l16G lab=ibias}
+C {lab_pin.sym} 1620 430 0 1 {name=l16S lab=vss}
+C {lab_pin.sym} 1620 400 0 1 {name=l16B lab=vss}
+T {110 uA sink} 1660 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=M10 L=1 W=44 nf=11 mult=1 model=nfet_01v8 spiceprefix=X ad=6.96 as=6.96 pd=51.48 ps=51.48 nrd=0.006591 nrs=0.006591}
+C {lab_pin.sym} 2020 370 0 1 {name=l17D lab=outp}
+C {lab_pin.sym} 1980 400 0 0 {name=l17G lab=ibias}
+C {lab_pin.sym} 2020 430 0 1 {name=l17S lab=vss}
+C {lab_pin.sym} 2020 400 0 1 {name=l17B lab=vss}
+T {matched to M9} 2060 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RZ1 W=1.41 L=8 model=res_high_po mult=1 spiceprefix=X}
+C {lab_pin.sym} 0 570 0 1 {name=l18P lab=gn}
+C {lab_pin.sym} 0 630 0 1 {name=l18M lab=zn}
+C {lab_pin.sym} -20 600 0 0 {name=l18B lab=vss}
+T {Miller zero moved into the left half plane} 60 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 600 0 0 {name=RZ2 W=1.41 L=8 model=res_high_po mult=1 spiceprefix=X}
+C {lab_pin.sym} 400 570 0 1 {name=l19P lab=gp}
+C {lab_pin.sym} 400 630 0 1 {name=l19M lab=zp}
+C {lab_pin.sym} 380 600 0 0 {name=l19B lab=vss}
+T {matched to RZ1} 460 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=CC1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 570 0 1 {name=l20c0 lab=zn}
+C {lab_pin.sym} 800 630 0 1 {name=l20c1 lab=outn}
+T {Miller capacitor for 27 MHz loop crossover at tt} 860 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=CC2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 570 0 1 {name=l21c0 lab=zp}
+C {lab_pin.sym} 1200 630 0 1 {name=l21c1 lab=outp}
+T {matched to CC1} 1260 640 0 0 0.2 0.2 {}
+C {capa.sym} 1600 600 0 0 {name=Cw5 m=1 value=2f}
+C {lab_pin.sym} 1600 570 0 1 {name=l22p lab=zn}
+C {lab_pin.sym} 1600 630 0 1 {name=l22m lab=vss}
+T {wire estimate} 1660 640 0 0 0.2 0.2 {}
+C {capa.sym} 2000 600 0 0 {name=Cw6 m=1 value=2f}
+C {lab_pin.sym} 2000 570 0 1 {name=l23p lab=zp}
+C {lab_pin.sym} 2000 630 0 1 {name=l23m lab=vss}
+T {wire estimate} 2060 640 0 0 0.2 0.2 {}
+C {capa.sym} 0 800 0 0 {name=Cw7 m=1 value=10f}
+C {lab_pin.sym} 0 770 0 1 {name=l24p lab=outp}
+C {lab_pin.sym} 0 830 0 1 {name=l24m lab=vss}
+T {wire estimate} 60 840 0 0 0.2 0.2 {}
+C {capa.sym} 400 800 0 0 {name=Cw8 m=1 value=10f}
+C {lab_pin.sym} 400 770 0 1 {name=l25p lab=outn}
+C {lab_pin.sym} 400 830 0 1 {name=l25m lab=vss}
+T {wire estimate} 460 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 800 0 0 {name=MC1 L=1 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625}
+C {lab_pin.sym} 820 770 0 1 {name=l26D lab=cmfb}
+C {lab_pin.sym} 780 800 0 0 {name=l26G lab=sense}
+C {lab_pin.sym} 820 830 0 1 {name=l26S lab=ctail}
+C {lab_pin.sym} 820 800 0 1 {name=l26B lab=vss}
+T {sense side of the error pair} 860 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 800 0 0 {name=MC2 L=1 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625}
+C {lab_pin.sym} 1220 770 0 1 {name=l27D lab=cmo}
+C {lab_pin.sym} 1180 800 0 0 {name=l27G lab=vcm}
+C {lab_pin.sym} 1220 830 0 1 {name=l27S lab=ctail}
+C {lab_pin.sym} 1220 800 0 1 {name=l27B lab=vss}
+T {reference side} 1260 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 800 0 0 {name=MC3 L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625}
+C {lab_pin.sym} 1620 830 0 1 {name=l28D lab=cmfb}
+C {lab_pin.sym} 1580 800 0 0 {name=l28G lab=cmfb}
+C {lab_pin.sym} 1620 770 0 1 {name=l28S lab=vdd}
+C {lab_pin.sym} 1620 800 0 1 {name=l28B lab=vdd}
+T {diode, 1:1 into M5 and M6} 1660 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 800 0 0 {name=MC4 L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625}
+C {lab_pin.sym} 2020 830 0 1 {name=l29D lab=cmo}
+C {lab_pin.sym} 1980 800 0 0 {name=l29G lab=cmo}
+C {lab_pin.sym} 2020 770 0 1 {name=l29S lab=vdd}
+C {lab_pin.sym} 2020 800 0 1 {name=l29B lab=vdd}
+T {diode, keeps MC2 at the same drain voltage} 2060 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MCT L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {lab_pin.sym} 20 970 0 1 {name=l30D lab=ctail}
+C {lab_pin.sym} -20 1000 0 0 {name=l30G lab=ibias}
+C {lab_pin.sym} 20 1030 0 1 {name=l30S lab=vss}
+C {lab_pin.sym} 20 1000 0 1 {name=l30B lab=vss}
+T {10 uA error-pair tail} 60 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 1000 0 0 {name=RS1 W=0.35 L=540 model=res_high_po mult=1 spiceprefix=X}
+C {lab_pin.sym} 400 970 0 1 {name=l31P lab=sp}
+C {lab_pin.sym} 400 1030 0 1 {name=l31M lab=sense}
+C {lab_pin.sym} 380 1000 0 0 {name=l31B lab=vss}
+T {500 kOhm sense, ten times the output resistance} 460 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 1000 0 0 {name=RS2 W=0.35 L=540 model=res_high_po mult=1 spiceprefix=X}
+C {lab_pin.sym} 800 970 0 1 {name=l32P lab=sn}
+C {lab_pin.sym} 800 1030 0 1 {name=l32M lab=sense}
+C {lab_pin.sym} 780 1000 0 0 {name=l32B lab=vss}
+T {matched to RS1} 860 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1000 0 0 {name=CS1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 970 0 1 {name=l33c0 lab=sp}
+C {lab_pin.sym} 1200 1030 0 1 {name=l33c1 lab=sense}
+T {sense bypass, keeps the sense node free of a pole} 1260 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1000 0 0 {name=CS2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 970 0 1 {name=l34c0 lab=sn}
+C {lab_pin.sym} 1600 1030 0 1 {name=l34c1 lab=sense}
+T {matched to CS1} 1660 1040 0 0 0.2 0.2 {}
+C {capa.sym} 2000 1000 0 0 {name=Cw9 m=1 value=3f}
+C {lab_pin.sym} 2000 970 0 1 {name=l35p lab=sense}
+C {lab_pin.sym} 2000 1030 0 1 {name=l35m lab=vss}
+T {wire estimate} 2060 1040 0 0 0.2 0.2 {}
+C {capa.sym} 0 1200 0 0 {name=Cw10 m=1 value=3f}
+C {lab_pin.sym} 0 1170 0 1 {name=l36p lab=cmfb}
+C {lab_pin.sym} 0 1230 0 1 {name=l36m lab=vss}
+T {wire estimate} 60 1240 0 0 0.2 0.2 {}
+C {capa.sym} 400 1200 0 0 {name=Cw11 m=1 value=2f}
+C {lab_pin.sym} 400 1170 0 1 {name=l37p lab=ctail}
+C {lab_pin.sym} 400 1230 0 1 {name=l37m lab=vss}
+T {wire estimate} 460 1240 0 0 0.2 0.2 {}
+C {capa.sym} 800 1200 0 0 {name=Cw12 m=1 value=2f}
+C {lab_pin.sym} 800 1170 0 1 {name=l38p lab=cmo}
+C {lab_pin.sym} 800 1230 0 1 {name=l38m lab=vss}
+T {wire estimate} 860 1240 0 0 0.2 0.2 {}
+C {capa.sym} 1200 1200 0 0 {name=Cw13 m=1 value=2f}
+C {lab_pin.sym} 1200 1170 0 1 {name=l39p lab=sp}
+C {lab_pin.sym} 1200 1230 0 1 {name=l39m lab=vss}
+T {wire estimate} 1260 1240 0 0 0.2 0.2 {}
+C {capa.sym} 1600 1200 0 0 {name=Cw14 m=1 value=2f}
+C {lab_pin.sym} 1600 1170 0 1 {name=l40p lab=sn}
+C {lab_pin.sym} 1600 1230 0 1 {name=l40m lab=vss}
+T {wire estimate} 1660 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1200 0 0 {name=MS1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
+C {lab_pin.sym} 2020 1170 0 1 {name=l41D lab=outp}
+C {lab_pin.sym} 1980 1200 0 0 {name=l41G lab=rst}
+C {lab_pin.sym} 2020 1230 0 1 {name=l41S lab=sp}
+C {lab_pin.sym} 2020 1200 0 1 {name=l41B lab=vss}
+T {reset-phase tap} 2060 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=MS2 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {lab_pin.sym} 20 1430 0 1 {name=l42D lab=outp}
+C {lab_pin.sym} -20 1400 0 0 {name=l42G lab=rstb}
+C {lab_pin.sym} 20 1370 0 1 {name=l42S lab=sp}
+C {lab_pin.sym} 20 1400 0 1 {name=l42B lab=vdd}
+T {reset-phase tap} 60 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1400 0 0 {name=MS3 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
+C {lab_pin.sym} 420 1370 0 1 {name=l43D lab=outp}
+C {lab_pin.sym} 380 1400 0 0 {name=l43G lab=amp}
+C {lab_pin.sym} 420 1430 0 1 {name=l43S lab=sp}
+C {lab_pin.sym} 420 1400 0 1 {name=l43B lab=vss}
+T {amplification-phase tap} 460 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1400 0 0 {name=MS4 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {lab_pin.sym} 820 1430 0 1 {name=l44D lab=outp}
+C {lab_pin.sym} 780 1400 0 0 {name=l44G lab=ampb}
+C {lab_pin.sym} 820 1370 0 1 {name=l44S lab=sp}
+C {lab_pin.sym} 820 1400 0 1 {name=l44B lab=vdd}
+T {amplification-phase tap} 860 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1400 0 0 {name=MS5 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
+C {lab_pin.sym} 1220 1370 0 1 {name=l45D lab=outn}
+C {lab_pin.sym} 1180 1400 0 0 {name=l45G lab=rst}
+C {lab_pin.sym} 1220 1430 0 1 {name=l45S lab=sn}
+C {lab_pin.sym} 1220 1400 0 1 {name=l45B lab=vss}
+T {reset-phase tap} 1260 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1400 0 0 {name=MS6 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {lab_pin.sym} 1620 1430 0 1 {name=l46D lab=outn}
+C {lab_pin.sym} 1580 1400 0 0 {name=l46G lab=rstb}
+C {lab_pin.sym} 1620 1370 0 1 {name=l46S lab=sn}
+C {lab_pin.sym} 1620 1400 0 1 {name=l46B lab=vdd}
+T {reset-phase tap} 1660 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1400 0 0 {name=MS7 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
+C {lab_pin.sym} 2020 1370 0 1 {name=l47D lab=outn}
+C {lab_pin.sym} 1980 1400 0 0 {name=l47G lab=amp}
+C {lab_pin.sym} 2020 1430 0 1 {name=l47S lab=sn}
+C {lab_pin.sym} 2020 1400 0 1 {name=l47B lab=vss}
+T {amplification-phase tap} 2060 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=MS8 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {lab_pin.sym} 20 1630 0 1 {name=l48D lab=outn}
+C {lab_pin.sym} -20 1600 0 0 {name=l48G lab=ampb}
+C {lab_pin.sym} 20 1570 0 1 {name=l48S lab=sn}
+C {lab_pin.sym} 20 1600 0 1 {name=l48B lab=vdd}
+T {amplification-phase tap} 60 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1600 0 0 {name=CF1 model=cap_mim_m3_1 W=5.44 L=5.44 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 1570 0 1 {name=l49c0 lab=fp}
+C {lab_pin.sym} 400 1630 0 1 {name=l49c1 lab=outp}
+T {Cf unit 1 of 2, top plate on the summing side} 460 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1600 0 0 {name=CF2 model=cap_mim_m3_1 W=5.44 L=5.44 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 1570 0 1 {name=l50c0 lab=fp}
+C {lab_pin.sym} 800 1630 0 1 {name=l50c1 lab=outp}
+T {Cf unit 2 of 2} 860 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1600 0 0 {name=CF3 model=cap_mim_m3_1 W=5.44 L=5.44 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1570 0 1 {name=l51c0 lab=fn}
+C {lab_pin.sym} 1200 1630 0 1 {name=l51c1 lab=outn}
+T {Cf unit 1 of 2} 1260 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1600 0 0 {name=CF4 model=cap_mim_m3_1 W=5.44 L=5.44 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1570 0 1 {name=l52c0 lab=fn}
+C {lab_pin.sym} 1600 1630 0 1 {name=l52c1 lab=outn}
+T {Cf unit 2 of 2} 1660 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1600 0 0 {name=MF1 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725}
+C {lab_pin.sym} 2020 1570 0 1 {name=l53D lab=fp}
+C {lab_pin.sym} 1980 1600 0 0 {name=l53G lab=amp}
+C {lab_pin.sym} 2020 1630 0 1 {name=l53S lab=inp}
+C {lab_pin.sym} 2020 1600 0 1 {name=l53B lab=vss}
+T {Cf to the summing node, two tgates wide for 3 kOhm at ss_cold} 2060 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MF2 L=0.35 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625}
+C {lab_pin.sym} 20 1830 0 1 {name=l54D lab=fp}
+C {lab_pin.sym} -20 1800 0 0 {name=l54G lab=ampb}
+C {lab_pin.sym} 20 1770 0 1 {name=l54S lab=inp}
+C {lab_pin.sym} 20 1800 0 1 {name=l54B lab=vdd}
+T {Cf to the summing node} 60 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1800 0 0 {name=MF3 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725}
+C {lab_pin.sym} 420 1770 0 1 {name=l55D lab=fn}
+C {lab_pin.sym} 380 1800 0 0 {name=l55G lab=amp}
+C {lab_pin.sym} 420 1830 0 1 {name=l55S lab=inn}
+C {lab_pin.sym} 420 1800 0 1 {name=l55B lab=vss}
+T {Cf to the summing node} 460 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1800 0 0 {name=MF4 L=0.35 W=8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625}
+C {lab_pin.sym} 820 1830 0 1 {name=l56D lab=fn}
+C {lab_pin.sym} 780 1800 0 0 {name=l56G lab=ampb}
+C {lab_pin.sym} 820 1770 0 1 {name=l56S lab=inn}
+C {lab_pin.sym} 820 1800 0 1 {name=l56B lab=vdd}
+T {Cf to the summing node} 860 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1800 0 0 {name=MF5 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}
+C {lab_pin.sym} 1220 1770 0 1 {name=l57D lab=fp}
+C {lab_pin.sym} 1180 1800 0 0 {name=l57G lab=rst}
+C {lab_pin.sym} 1220 1830 0 1 {name=l57S lab=vcm}
+C {lab_pin.sym} 1220 1800 0 1 {name=l57B lab=vss}
+T {Cf reset, small for little charge injection} 1260 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1800 0 0 {name=MF6 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
+C {lab_pin.sym} 1620 1830 0 1 {name=l58D lab=fp}
+C {lab_pin.sym} 1580 1800 0 0 {name=l58G lab=rstb}
+C {lab_pin.sym} 1620 1770 0 1 {name=l58S lab=vcm}
+C {lab_pin.sym} 1620 1800 0 1 {name=l58B lab=vdd}
+T {Cf reset} 1660 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1800 0 0 {name=MF7 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}
+C {lab_pin.sym} 2020 1770 0 1 {name=l59D lab=fn}
+C {lab_pin.sym} 1980 1800 0 0 {name=l59G lab=rst}
+C {lab_pin.sym} 2020 1830 0 1 {name=l59S lab=vcm}
+C {lab_pin.sym} 2020 1800 0 1 {name=l59B lab=vss}
+T {Cf reset} 2060 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=MF8 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
+C {lab_pin.sym} 20 2030 0 1 {name=l60D lab=fn}
+C {lab_pin.sym} -20 2000 0 0 {name=l60G lab=rstb}
+C {lab_pin.sym} 20 1970 0 1 {name=l60S lab=vcm}
+C {lab_pin.sym} 20 2000 0 1 {name=l60B lab=vdd}
+T {Cf reset} 60 2040 0 0 0.2 0.2 {}
+C {capa.sym} 400 2000 0 0 {name=Cw15 m=1 value=3f}
+C {lab_pin.sym} 400 1970 0 1 {name=l61p lab=fp}
+C {lab_pin.sym} 400 2030 0 1 {name=l61m lab=vss}
+T {wire estimate} 460 2040 0 0 0.2 0.2 {}
+C {capa.sym} 800 2000 0 0 {name=Cw16 m=1 value=3f}
+C {lab_pin.sym} 800 1970 0 1 {name=l62p lab=fn}
+C {lab_pin.sym} 800 2030 0 1 {name=l62m lab=vss}
+T {wire estimate} 860 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2000 0 0 {name=MR1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}
+C {lab_pin.sym} 1220 1970 0 1 {name=l63D lab=gn}
+C {lab_pin.sym} 1180 2000 0 0 {name=l63G lab=rst}
+C {lab_pin.sym} 1220 2030 0 1 {name=l63S lab=gp}
+C {lab_pin.sym} 1220 2000 0 1 {name=l63B lab=vss}
+T {first-stage short} 1260 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2000 0 0 {name=MR2 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
+C {lab_pin.sym} 1620 2030 0 1 {name=l64D lab=gn}
+C {lab_pin.sym} 1580 2000 0 0 {name=l64G lab=rstb}
+C {lab_pin.sym} 1620 1970 0 1 {name=l64S lab=gp}
+C {lab_pin.sym} 1620 2000 0 1 {name=l64B lab=vdd}
+T {first-stage short} 1660 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 2000 0 0 {name=MR3 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
+C {lab_pin.sym} 2020 1970 0 1 {name=l65D lab=outp}
+C {lab_pin.sym} 1980 2000 0 0 {name=l65G lab=rst}
+C {lab_pin.sym} 2020 2030 0 1 {name=l65S lab=outn}
+C {lab_pin.sym} 2020 2000 0 1 {name=l65B lab=vss}
+T {output short} 2060 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2200 0 0 {name=MR4 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {lab_pin.sym} 20 2230 0 1 {name=l66D lab=outp}
+C {lab_pin.sym} -20 2200 0 0 {name=l66G lab=rstb}
+C {lab_pin.sym} 20 2170 0 1 {name=l66S lab=outn}
+C {lab_pin.sym} 20 2200 0 1 {name=l66B lab=vdd}
+T {output short} 60 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2200 0 0 {name=MR5 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
+C {lab_pin.sym} 420 2170 0 1 {name=l67D lab=outp}
+C {lab_pin.sym} 380 2200 0 0 {name=l67G lab=rst}
+C {lab_pin.sym} 420 2230 0 1 {name=l67S lab=vcm}
+C {lab_pin.sym} 420 2200 0 1 {name=l67B lab=vss}
+T {output to vcm} 460 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 2200 0 0 {name=MR6 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {lab_pin.sym} 820 2230 0 1 {name=l68D lab=outp}
+C {lab_pin.sym} 780 2200 0 0 {name=l68G lab=rstb}
+C {lab_pin.sym} 820 2170 0 1 {name=l68S lab=vcm}
+C {lab_pin.sym} 820 2200 0 1 {name=l68B lab=vdd}
+T {output to vcm} 860 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2200 0 0 {name=MR7 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
+C {lab_pin.sym} 1220 2170 0 1 {name=l69D lab=outn}
+C {lab_pin.sym} 1180 2200 0 0 {name=l69G lab=rst}
+C {lab_pin.sym} 1220 2230 0 1 {name=l69S lab=vcm}
+C {lab_pin.sym} 1220 2200 0 1 {name=l69B lab=vss}
+T {output to vcm} 1260 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2200 0 0 {name=MR8 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {lab_pin.sym} 1620 2230 0 1 {name=l70D lab=outn}
+C {lab_pin.sym} 1580 2200 0 0 {name=l70G lab=rstb}
+C {lab_pin.sym} 1620 2170 0 1 {name=l70S lab=vcm}
+C {lab_pin.sym} 1620 2200 0 1 {name=l70B lab=vdd}
+T {output to vcm} 1660 2240 0 0 0.2 0.2 {}

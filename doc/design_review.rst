@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it, each looking for
+one kind of fault. Every finding below has a failing case that was worked through by hand or with a
+small ngspice deck, the fix that went into the plan, and the bench or run that now covers it. A
+second reading of the plan added the cases S1 and S2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Stage 2 opens its top plates on the same edge on which the amplifier is reset and stage 1
+       starts tracking. A reset 0.2 ns early moves a held residue of -394 mV to -186 mV, so an input
+       of 0.7 mV converts as 529 instead of 512.
+     - critical
+     - Stage-2 top plates open on the rising edge of cycle 0, its gates after them; the reset, the
+       Cf reset and stage-1 tracking start on the falling edge. The phase generator keeps 0.3 ns or
+       more between steps. Comparator 1 is clocked only in cycles 7 to 10.
+     - adc_dc prints guard_ns, from the stage-2 top-plate gate to the first reset request; own
+       row guard of at least 0.3 ns at every corner.
+   * - R2
+     - A stage-1 DAC allowed half its LSB (50 mV) and a comparator at 8 mV sigma together overrun
+       the one bit of redundancy. At +345 mV and ss_cold a wrong second bit leaves a -105 mV residue
+       and codes 730 to 735 go missing.
+     - major
+     - The 50 mV are split: DAC 10 mV at each strobe, comparator offset 18 mV at three sigma,
+       noise 3 mV, amplifier and stage-2 offsets 12 mV.
+     - stage1 bench, 30 mismatch samples 1 mV past two transitions, prints residue_v against the
+       +-0.8 V window and dac_error_mv at the strobes; own rows.
+   * - R3
+     - With only its outputs shorted, the amplifier's first stage rails in cycles 7 to 11 while the
+       live top plates swing its inputs, and stage 2 idles at its last code, so the real step at
+       cycle 12 is up to twice the one a bench from rest would show.
+     - major
+     - Both amplifier stages are held in reset outside amplification and stage 2 returns to vcm
+       while idle.
+     - amp_step replays cycles 7 to 19 from the reset state, from both full-scale codes.
+   * - R4
+     - High resistance and high MIM move a 20 MHz crossover to 16 MHz at ss_cold, so 0.1%
+       settling takes 70 to 80 ns, and 86 ns at the slow-hot crossing.
+     - major
+     - Crossover of 20 MHz at ss_cold and slow-hot (27 MHz at tt), second pole at 2.2 times the
+       crossover with the full load, 65 degrees at ff_hot, 60 ns settling target at ss_cold.
+     - amp_step and amp_loop at every corner and at the slow-hot crossing.
+   * - R5
+     - The CMFB sees a feedback factor of 1. Steering half the first-stage current crosses at about
+       100 MHz against a 43 MHz output pole, 23 degrees.
+     - major
+     - CM crossover 25 MHz or less at every corner; the CMFB steers an eighth of the load current.
+     - amp_loop prints pm_cm_deg and fc_cm_mhz at every corner.
+   * - R6
+     - The 3 LSB row contains up to 0.5 LSB of quantization, and a 3 mV offset alone is 1.92 LSB.
+       0.7 mV with 3 mV of offset, 1% gain error and a 0.5 LSB stage-2 DAC error converts 3.05 LSB
+       off; the input at 603.1 mV sat 3.1 mV from its transition.
+     - major
+     - 2.0 LSB for everything but quantization: offset 1 mV, gain error 0.7% (open-loop 63 dB over
+       +-0.4 V at ff_hot), stage-2 DAC 3 mV. The input 603.1 mV was replaced by 697.6 mV.
+     - adc_dc at every corner; amp_gain at ff_hot as an own row.
+   * - R7
+     - A standard-threshold 1/0.15 and 2/0.15 gate measures 437 kOhm at 0.8 V and 2.96 MOhm at
+       0.9 V at ss_cold, and every vcm switch, top-plate reset, amplifier short, Cf switch and
+       stage-2 gate passes near 0.8 V.
+     - critical
+     - lvt devices for every mid-rail switch and both comparator input pairs.
+     - switch_ron prints the tgate resistance at 0.8 V; own row at ss_cold. adc_dc at ss_cold.
+   * - R8
+     - The logic runs in d_cosim and draws nothing, so power_mw can pass at 1.4 mW while the IP
+       draws 1.7 mW.
+     - major
+     - Transistor power 1.3 mW at tt and logic power 0.3 mW from the routed netlist as own rows,
+       with a goal on their sum.
+     - adc_dc power_mw at tt against 1.3 mW; the logic row waits for the flow.
+   * - R9
+     - Bridges and d_cosim default to 1 ns, so a switch moves about 3 ns into the 5 ns high phase
+       and the DAC has 1 to 2 ns.
+     - major
+     - Bridge delays set to the logic's clock-to-output (0.3 to 0.6 ns), comparator clocks gated
+       from the clock buffer, a 3.5 ns DAC window at ss_cold.
+     - stage1 prints dac_error_mv at every corner.
+   * - R10
+     - A constant-gm reference holds gm near 1/R, so its current is 0.64 of nominal at ss_cold and
+       1.58 at ff_hot, and a +-25% current target fails at both.
+     - minor
+     - gm within +-12%, every block sized for -36% to +58% current.
+     - bias_start prints i_ua and gm_us at every corner.
+   * - R11
+     - amp_loop had no DC path at the summing node, model_agree compared against a transistor run
+       with noise, adc_dc started before the bias settled, and a mid-level bridge output could reach
+       the logic as X.
+     - minor
+     - A bench resistor far below crossover on the summing node, nominal model parameters with
+       noise off, codes counted from 0.4 us, decisions read as ``=== 1'b1``.
+     - The benches as described; sar_ctrl's reset test.
+   * - R12
+     - About 230 CPU minutes for CI: three converter runs each for adc_dc and model_agree, 30
+       offset samples and faults that rerun rows at every corner.
+     - minor
+     - adc_gain at tt only, planted faults aimed at short benches, converter runs first.
+     - The per-bench times of a whole run are recorded in the README.
+   * - S1
+     - amp_step ends when its 80 ns limit does, so the last point is taken as the final value. An
+       amplifier with a 15 ns time constant is 0.48% short at 80 ns, enters the band around that
+       point at 77 ns and passes, while its true 0.1% time is 104 ns.
+     - major
+     - amp_step holds amplification for 300 ns, takes the final value there and fails when the
+       output still moves in its last 20 ns. The 80 ns limit stays.
+     - amp_step.
+   * - S2
+     - No row holds the routed logic to the 0.3 to 0.6 ns that the converter runs assume. Outputs
+       2 ns after the clock at the slow corner pass the flow's slack, but shrink the DAC window at
+       ss_cold from 3.5 to 2.1 ns, and stage 2 is then 20 mV off at the strobe.
+     - major
+     - The flow will constrain the switch outputs and decision inputs of sar_ctrl to the bit-cycle
+       budget, and the bridge delays will be taken from routed timing at each corner.
+     - Not built yet: listed in signoff/pending under flow and logic-delays.

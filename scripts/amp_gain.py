@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+"""Worst open-loop DC gain of the residue amplifier over its output range."""
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SWING = 0.4  # volts per side about vcm
+
+
+def load(path):
+    """Sweep, outp, outn and vcm columns from the deck's wrdata file."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 6 or data.shape[0] < 3:
+        raise ValueError(f"{path}: expected six columns and at least three rows")
+    sweep = data[:, 0]
+    if not (np.allclose(sweep, data[:, 2]) and np.allclose(sweep, data[:, 4])):
+        raise ValueError(f"{path}: sweep columns disagree")
+    return sweep, data[:, 1], data[:, 3], data[:, 5]
+
+
+def worst_gain(sweep, outp, outn, vcm, swing=SWING):
+    """Smallest incremental differential gain between sweep points inside the output range."""
+    inside = (np.abs(outp - vcm) <= swing) & (np.abs(outn - vcm) <= swing)
+    both = inside[:-1] & inside[1:]
+    if not both.any():
+        raise ValueError("no pair of sweep points inside the output range")
+    slope = np.diff(outp - outn) / np.diff(sweep)
+    return float(np.min(np.abs(slope[both])))
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    gain = worst_gain(*load(folder / "amp_gain.dat"))
+    if not gain > 0:
+        raise ValueError("gain is not positive")
+    print(f"gain_db = {20 * math.log10(gain):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, ValueError) as error:
+        print(f"amp_gain: {error}", file=sys.stderr)
+        sys.exit(1)

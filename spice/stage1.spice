@@ -1,0 +1,20 @@
+* First stage: bootstrapped bottom-plate sampling onto 16 units a side, Vcm-based switching.
+.subckt stage1 vinp vinn topp topn up3 up2 up1 up0 dn3 dn2 dn1 dn0 smp smpb trkd top topb ck dec vrefp vrefn vcm vdd vss
+
+* SAMPLING
+xbootp vinp smp smpb bp3 bp2 bp1 bp0 bpd vdd vss bootstrap
+xbootn vinn smp smpb bn3 bn2 bn1 bn0 bnd vdd vss bootstrap
+xtopp topp vcm top topb vdd vss tgate
+xtopn topn vcm top topb vdd vss tgate
+
+* DAC
+xdacp topp bp3 bp2 bp1 bp0 bpd vss cdac1
+xdacn topn bn3 bn2 bn1 bn0 bnd vss cdac1
+xsw up3 up2 up1 up0 dn3 dn2 dn1 dn0 trkd bp3 bp2 bp1 bp0 bpd bn3 bn2 bn1 bn0 bnd vrefp vrefn vcm vdd vss dacsw1
+
+* DECISION
+* A residue above the DAC leaves topp below topn, so the n plate drives the positive input.
+xcmp ck topn topp outp outn vdd vss strongarm
+xlatch outn outp dec decb vdd vss srlatch
+cwdec dec vss 5f
+.ends stage1
