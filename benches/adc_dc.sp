@@ -57,20 +57,21 @@ cloadv dvalid 0 5f
 
 .tran 0.1n 1960n
 .control
-save v(src_p) v(src_n) v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2)
+save v(vdd_s) v(src_p) v(src_n) v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2)
 + v(dout1) v(dout0) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) v(xdut.top2) v(xdut.rst_amp) v(xdut.trk1)
 run
 
 * POWER, FROM THE SECOND CONVERSION TO THE END
+meas tran supply avg v(vdd_s) from=0 to=10n
 meas tran i_vdd avg i(vvdd) from=260n to=1860n
 meas tran i_vrefp avg i(vvrefp) from=260n to=1860n
 meas tran i_vrefn avg i(vvrefn) from=260n to=1860n
 meas tran i_vcm avg i(vvcm) from=260n to=1860n
-let power = -(i_vdd * vdd + i_vrefp * 1.2 + i_vrefn * 0.4 + i_vcm * 0.8) * 1e3
+let power = -(i_vdd * supply + i_vrefp * 1.2 + i_vrefn * 0.4 + i_vcm * 0.8) * 1e3
 echo "power_mw = $&power"
 
 * CYCLE-0 GUARD: STAGE-2 TOP PLATE OPEN BEFORE ANY RESET STARTS
-let half = vdd / 2
+let half = supply / 2
 meas tran t_top when v(xdut.top2)=half fall=1 td=1.25u
 meas tran t_reset when v(xdut.rst_amp)=half rise=1 td=1.25u
 meas tran t_track when v(xdut.trk1)=half rise=1 td=1.25u

@@ -56,13 +56,13 @@ xc2n lnt ln5 ln4 ln3 ln2 ln1 ln0 lnd 0 cdac2
 save v(outp) v(outn) v(vcm)
 
 * COARSE SWEEP FOR THE BALANCE POINT
-dc vdiff -20m 20m 20u
+dc vdiff -20m 20m 100u
 meas dc vbalance when v(outp)=v(outn)
 
 * FINE SWEEP ACROSS THE OUTPUT RANGE
-let lo = vbalance - 1.5m
-let hi = vbalance + 1.5m
-dc vdiff $&lo $&hi 1u
+let lo = vbalance - 1m
+let hi = vbalance + 1m
+dc vdiff $&lo $&hi 2u
 wrdata amp_gain.dat v(outp) v(outn) v(vcm)
 .endc
 .end

@@ -13,8 +13,8 @@ cref vcm 0 100p
 ibias vdd ibias 10u
 
 * PHASES
-* Both phases are held low. The amplifier's Cf switches and sense taps are then open, and the probes
-* below take their place, each in series with bench tgates as wide as the switch it replaces.
+* Both phases are held low. The amplifier's Cf switches and sense taps are then open, and bench tgates as
+* wide as each of them take their place, with the probes in series.
 vrst rst_s 0 0
 rrst rst_s rst 50
 vrstb rstb_s 0 {vdd}
@@ -44,6 +44,10 @@ xfp1 inp fwdp vdd 0 vdd 0 tgate
 xfp2 inp fwdp vdd 0 vdd 0 tgate
 xfn1 inn fwdn vdd 0 vdd 0 tgate
 xfn2 inn fwdn vdd 0 vdd 0 tgate
+xbp1 outp xamp.bp vdd 0 vdd 0 tgate
+xbp2 outp xamp.bp vdd 0 vdd 0 tgate
+xbn1 outn xamp.bn vdd 0 vdd 0 tgate
+xbn2 outn xamp.bn vdd 0 vdd 0 tgate
 vtdp xamp.fp fwdp dc 0 ac 0
 itdp 0 fwdp dc 0 ac 0
 vtdn xamp.fn fwdn dc 0 ac 0

@@ -50,6 +50,11 @@ cbridge q 0 5f
 .meas tran t7 trig v(clk) val={vdd/2} rise=7 targ v(q) val={vdd/2} td=65n cross=1
 .meas tran tdec_ns param='max(max(max(t1,t2),max(t3,t4)),max(max(t5,t6),t7))*1e9'
 
+* COMMON-MODE KICKBACK ON THE PLATES
+.meas tran plate_idle find par('(v(inp)+v(inn))/2') at=4.9n
+.meas tran plate_low min par('(v(inp)+v(inn))/2') from=4.9n to=9.9n
+.meas tran kick_mv param='(plate_idle-plate_low)*1e3'
+
 * POWER OVER ONE CONVERSION
 .meas tran isup avg i(vsup) from=0 to=200n
 .meas tran pclk avg par('-v(clks)*i(vclk)') from=0 to=200n

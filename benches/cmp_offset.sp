@@ -1,6 +1,7 @@
 comparator input offset for one mismatch sample, binary search over single decisions
 .param mc_mm_switch=1
-.param vcm=0.8
+.param vcm=0.8 span=50m
+.csparam vcm={vcm} span={span}
 
 * SUPPLY
 vsup vdd_s 0 {vdd}
@@ -33,13 +34,13 @@ cbridge q 0 5f
 * SEARCH
 * Each step is one decision from reset. q high means the differential is above the offset.
 .control
-let low = -50m
-let high = 50m
+let low = -span
+let high = span
 let step = 0
 while step < 16
   let mid = (low + high) / 2
-  let plus = 0.8 + mid / 2
-  let minus = 0.8 - mid / 2
+  let plus = vcm + mid / 2
+  let minus = vcm - mid / 2
   alter vinp dc = $&plus
   alter vinn dc = $&minus
   tran 10p 9.5n
@@ -51,7 +52,12 @@ while step < 16
   destroy all
   let step = step + 1
 end
-let offset_mv = (low + high) / 2 * 1000
-print offset_mv
+* A search pinned to either end means no decision or an offset beyond the span, so no figure is printed.
+if high < span & low > -span
+  let offset_mv = (low + high) / 2 * 1000
+  print offset_mv
+else
+  echo offset search left the span
+end
 .endc
 .end

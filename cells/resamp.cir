@@ -2,18 +2,22 @@
 
 * BIAS
 MB1 ibias ibias vss vss nfet_01v8 W=4 L=1 ; diode for the 10 uA reference, 2.5 uA per square like every mirror below
-MB2 pb ibias vss vss nfet_01v8 W=4 L=1 ; 10 uA into the PMOS load reference
-MB3 pb pb vdd vdd pfet_01v8_lvt W=17 L=2 nf=2 ; PMOS reference, sized so the loads carry 34 uA and the control devices the rest
+MB3 pb pb vdd vdd pfet_01v8_lvt W=12 L=1.5 nf=2 ; load reference, 10 uA from the replica pair
 Cw1 pb vss 3f ; wire estimate
 
 * INPUT STAGE
-MT tail ibias vss vss nfet_01v8 W=32 L=1 nf=8 ; 80 uA tail, 0.11 V saturation voltage at ss_cold under an lvt pair
+MT tail ibias vss vss nfet_01v8 W=36 L=1 nf=9 ; 90 uA tail, 0.11 V saturation voltage at ss_cold under an lvt pair
 M1 gn inp tail vss nfet_01v8_lvt W=32 L=0.75 nf=8 ; 24 um2 for 1.1 mV offset sigma, weak inversion for gm and tail headroom
 M2 gp inn tail vss nfet_01v8_lvt W=32 L=0.75 nf=8 ; matched to M1
-M3 gn pb vdd vdd pfet_01v8_lvt W=56 L=2 nf=7 ; fixed load, 35 of the 40 uA, long for first-stage gain
-M4 gp pb vdd vdd pfet_01v8_lvt W=56 L=2 nf=7 ; matched to M3
-M5 gn cmfb vdd vdd pfet_01v8_lvt W=8 L=2 ; common-mode control, an eighth of the load current
-M6 gp cmfb vdd vdd pfet_01v8_lvt W=8 L=2 ; matched to M5
+* The replica fingers carry a fixed ninth of the tail whatever the differential input, and the loads mirror it.
+* The loads then follow the tail when the input common mode moves it, which keeps the input pair from
+* closing a positive common-mode loop through Cf around the low-voltage tail.
+M1R pb inp tail vss nfet_01v8_lvt W=4 L=0.75 ; replica finger, an eighth of M1
+M2R pb inn tail vss nfet_01v8_lvt W=4 L=0.75 ; replica finger, an eighth of M2
+M3 gn pb vdd vdd pfet_01v8_lvt W=42 L=1.5 nf=7 ; fixed load, 35 of the 40 uA, long for gain but short enough to keep the pb pole near 12 MHz
+M4 gp pb vdd vdd pfet_01v8_lvt W=42 L=1.5 nf=7 ; matched to M3
+M5 gn cmfb vdd vdd pfet_01v8_lvt W=2 L=0.5 ; common-mode control, an eighth of the load current, small to keep the cmfb pole above 200 MHz
+M6 gp cmfb vdd vdd pfet_01v8_lvt W=2 L=0.5 ; matched to M5
 Cw2 tail vss 5f ; wire estimate
 Cw3 gn vss 5f ; wire estimate
 Cw4 gp vss 5f ; wire estimate
@@ -25,18 +29,18 @@ M9 outn ibias vss vss nfet_01v8 W=44 L=1 nf=11 ; 110 uA sink
 M10 outp ibias vss vss nfet_01v8 W=44 L=1 nf=11 ; matched to M9
 RZ1 gn zn vss res_high_po W=1.41 L=8 ; Miller zero moved into the left half plane
 RZ2 gp zp vss res_high_po W=1.41 L=8 ; matched to RZ1
-CC1 zn outn cap_mim_m3_1 W=14 L=14 ; Miller capacitor for 27 MHz loop crossover at tt
-CC2 zp outp cap_mim_m3_1 W=14 L=14 ; matched to CC1
+CC1 zn outn cap_mim_m3_1 W=12.5 L=12.5 ; Miller capacitor for 27 MHz loop crossover at tt
+CC2 zp outp cap_mim_m3_1 W=12.5 L=12.5 ; matched to CC1
 Cw5 zn vss 2f ; wire estimate
 Cw6 zp vss 2f ; wire estimate
 Cw7 outp vss 10f ; wire estimate
 Cw8 outn vss 10f ; wire estimate
 
 * COMMON-MODE FEEDBACK
-MC1 cmfb sense ctail vss nfet_01v8_lvt W=8 L=1 nf=2 ; sense side of the error pair
-MC2 cmo vcm ctail vss nfet_01v8_lvt W=8 L=1 nf=2 ; reference side
-MC3 cmfb cmfb vdd vdd pfet_01v8_lvt W=8 L=2 ; diode, 1:1 into M5 and M6
-MC4 cmo cmo vdd vdd pfet_01v8_lvt W=8 L=2 ; diode, keeps MC2 at the same drain voltage
+MC1 cmfb sense ctail vss nfet_01v8_lvt W=4 L=0.5 ; sense side of the error pair, small gate against the sense capacitors
+MC2 cmo vcm ctail vss nfet_01v8_lvt W=4 L=0.5 ; reference side
+MC3 cmfb cmfb vdd vdd pfet_01v8_lvt W=2 L=0.5 ; diode, 1:1 into M5 and M6
+MC4 cmo cmo vdd vdd pfet_01v8_lvt W=2 L=0.5 ; diode, keeps MC2 at the same drain voltage
 MCT ctail ibias vss vss nfet_01v8 W=4 L=1 ; 10 uA error-pair tail
 RS1 sp sense vss res_high_po W=0.35 L=540 ; 500 kOhm sense, ten times the output resistance
 RS2 sn sense vss res_high_po W=0.35 L=540 ; matched to RS1
@@ -61,24 +65,35 @@ MS7 outn amp sn vss nfet_01v8_lvt W=2 L=0.15 ; amplification-phase tap
 MS8 outn ampb sn vdd pfet_01v8_lvt W=4 L=0.35 ; amplification-phase tap
 
 * FEEDBACK CAPACITORS
-CF1 fp outp cap_mim_m3_1 W=5.44 L=5.44 ; Cf unit 1 of 2, top plate on the summing side
-CF2 fp outp cap_mim_m3_1 W=5.44 L=5.44 ; Cf unit 2 of 2
-CF3 fn outn cap_mim_m3_1 W=5.44 L=5.44 ; Cf unit 1 of 2
-CF4 fn outn cap_mim_m3_1 W=5.44 L=5.44 ; Cf unit 2 of 2
+* Both plates are switched, so the reset level of Cf does not depend on how well the outputs are held.
+CF1 fp bp cap_mim_m3_1 W=5.44 L=5.44 ; Cf unit 1 of 2, top plate on the summing side
+CF2 fp bp cap_mim_m3_1 W=5.44 L=5.44 ; Cf unit 2 of 2
+CF3 fn bn cap_mim_m3_1 W=5.44 L=5.44 ; Cf unit 1 of 2
+CF4 fn bn cap_mim_m3_1 W=5.44 L=5.44 ; Cf unit 2 of 2
 MF1 fp amp inp vss nfet_01v8_lvt W=4 L=0.15 nf=2 ; Cf to the summing node, two tgates wide for 3 kOhm at ss_cold
 MF2 fp ampb inp vdd pfet_01v8_lvt W=8 L=0.35 nf=2 ; Cf to the summing node
 MF3 fn amp inn vss nfet_01v8_lvt W=4 L=0.15 nf=2 ; Cf to the summing node
 MF4 fn ampb inn vdd pfet_01v8_lvt W=8 L=0.35 nf=2 ; Cf to the summing node
-MF5 fp rst vcm vss nfet_01v8_lvt W=1 L=0.15 ; Cf reset, small for little charge injection
-MF6 fp rstb vcm vdd pfet_01v8_lvt W=2 L=0.35 ; Cf reset
-MF7 fn rst vcm vss nfet_01v8_lvt W=1 L=0.15 ; Cf reset
-MF8 fn rstb vcm vdd pfet_01v8_lvt W=2 L=0.35 ; Cf reset
+MF5 bp amp outp vss nfet_01v8_lvt W=4 L=0.15 nf=2 ; Cf to the output, two tgates wide
+MF6 bp ampb outp vdd pfet_01v8_lvt W=8 L=0.35 nf=2 ; Cf to the output
+MF7 bn amp outn vss nfet_01v8_lvt W=4 L=0.15 nf=2 ; Cf to the output
+MF8 bn ampb outn vdd pfet_01v8_lvt W=8 L=0.35 nf=2 ; Cf to the output
+MF9 fp rst vcm vss nfet_01v8_lvt W=1 L=0.15 ; Cf reset, small for little charge injection
+MF10 fp rstb vcm vdd pfet_01v8_lvt W=2 L=0.35 ; Cf reset
+MF11 fn rst vcm vss nfet_01v8_lvt W=1 L=0.15 ; Cf reset
+MF12 fn rstb vcm vdd pfet_01v8_lvt W=2 L=0.35 ; Cf reset
+MF13 bp rst vcm vss nfet_01v8_lvt W=1 L=0.15 ; Cf reset
+MF14 bp rstb vcm vdd pfet_01v8_lvt W=2 L=0.35 ; Cf reset
+MF15 bn rst vcm vss nfet_01v8_lvt W=1 L=0.15 ; Cf reset
+MF16 bn rstb vcm vdd pfet_01v8_lvt W=2 L=0.35 ; Cf reset
 Cw15 fp vss 3f ; wire estimate
 Cw16 fn vss 3f ; wire estimate
+Cw17 bp vss 3f ; wire estimate
+Cw18 bn vss 3f ; wire estimate
 
 * RESET
-MR1 gn rst gp vss nfet_01v8_lvt W=1 L=0.15 ; first-stage short
-MR2 gn rstb gp vdd pfet_01v8_lvt W=2 L=0.35 ; first-stage short
+MR1 gn rst gp vss nfet_01v8_lvt W=16 L=0.15 nf=4 ; first-stage short, under 1 kOhm so a fully steered pair moves gn and gp apart by tens of mV
+MR2 gn rstb gp vdd pfet_01v8_lvt W=16 L=0.35 nf=4 ; first-stage short, carries it when gn sits high at ff_hot
 MR3 outp rst outn vss nfet_01v8_lvt W=2 L=0.15 ; output short
 MR4 outp rstb outn vdd pfet_01v8_lvt W=4 L=0.35 ; output short
 MR5 outp rst vcm vss nfet_01v8_lvt W=2 L=0.15 ; output to vcm

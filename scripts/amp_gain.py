@@ -22,20 +22,22 @@ def load(path):
 
 
 def worst_gain(sweep, outp, outn, vcm, swing=SWING):
-    """Smallest incremental differential gain between sweep points inside the output range."""
+    """Smallest incremental gain from the differential input to the inverted differential output,
+    between neighbouring sweep points that both lie inside the output range."""
     inside = (np.abs(outp - vcm) <= swing) & (np.abs(outn - vcm) <= swing)
     both = inside[:-1] & inside[1:]
     if not both.any():
         raise ValueError("no pair of sweep points inside the output range")
-    slope = np.diff(outp - outn) / np.diff(sweep)
-    return float(np.min(np.abs(slope[both])))
+    gain = -np.diff(outp - outn) / np.diff(sweep)
+    worst = float(np.min(gain[both]))
+    if not worst > 0:
+        raise ValueError("the amplifier is not inverting everywhere inside the output range")
+    return worst
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     gain = worst_gain(*load(folder / "amp_gain.dat"))
-    if not gain > 0:
-        raise ValueError("gain is not positive")
     print(f"gain_db = {20 * math.log10(gain):.2f}")
 
 

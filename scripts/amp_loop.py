@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Differential and common-mode loop gain of the residue amplifier from Tian's probe data.
-
-Each file holds six complex vectors against frequency, in the order forward node, return node and
-probe current for the p side, then the same for the n side. The probe current flows from the
-return node through the probe into the forward node.
-"""
+"""Differential and common-mode loop gain of the residue amplifier from Tian's probe data."""
 import math
 import os
 import sys
@@ -16,7 +11,9 @@ RUNS = {"dm": ("amp_loop_dv.dat", "amp_loop_di.dat", -1), "cm": ("amp_loop_cv.da
 
 
 def load(path):
-    """Frequency and six complex vectors from an ngspice wrdata file."""
+    """Frequency and six complex vectors from an ngspice wrdata file: forward node, return node and
+    probe current of the p side, then the same for the n side. The probe current flows from the return
+    node through the probe into the forward node."""
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 18 or data.shape[0] < 2:
         raise ValueError(f"{path}: expected 18 columns and at least two rows")
