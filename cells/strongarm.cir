@@ -4,7 +4,7 @@ M1 tail clk vss vss nfet_01v8 W=4 L=0.15 nf=2 ; tail; sets the integration curre
 M2 dn inp tail vss nfet_01v8_lvt W=8 L=0.5 nf=4 ; lvt pair for the 0.8 V common mode, 4 um2 each for 3.9 mV sigma
 M3 dp inn tail vss nfet_01v8_lvt W=8 L=0.5 nf=4 ; matched to M2
 * CROSS-COUPLED PAIRS
-M4 outn outp dn vss nfet_01v8 W=2 L=0.3 nf=1 ; L=0.3 keeps its offset below 2 mV at the input
+M4 outn outp dn vss nfet_01v8 W=2 L=0.3 nf=1 ; L=0.3 for matching; its offset reaches the input divided by the gain of the pair
 M5 outp outn dp vss nfet_01v8 W=2 L=0.3 nf=1 ; matched to M4
 M6 outn outp vdd vdd pfet_01v8 W=2 L=0.3 nf=1 ; regeneration to vdd
 M7 outp outn vdd vdd pfet_01v8 W=2 L=0.3 nf=1 ; matched to M6

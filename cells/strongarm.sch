@@ -35,7 +35,7 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l3D lab=outn}
 C {lab_pin.sym} 1180 0 0 0 {name=l3G lab=outp}
 C {lab_pin.sym} 1220 30 0 1 {name=l3S lab=dn}
 C {lab_pin.sym} 1220 0 0 1 {name=l3B lab=vss}
-T {L=0.3 keeps its offset below 2 mV at the input} 1260 40 0 0 0.2 0.2 {}
+T {L=0.3 for matching; its offset reaches the input divided by the gain of the pair} 1260 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M5 L=0.3 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
 C {lab_pin.sym} 1620 -30 0 1 {name=l4D lab=outp}
 C {lab_pin.sym} 1580 0 0 0 {name=l4G lab=outn}

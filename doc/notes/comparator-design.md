@@ -24,7 +24,7 @@ Both SAR stages decide with the same pair of cells: a StrongARM latch (`strongar
 
 ## Benches
 
-`cmp_decide` drives the comparator from 0.32 pF plates set through 50 Ohm and released 0.5 ns before clk rises, so kickback is held on the plates as in the converter. The input alternates between +1 mV and -1 mV for seven decisions out of 20 cycles of 10 ns, the stage-2 duty. It prints the worst delay from clk rising to q crossing vdd/2 (`tdec_ns`), the common-mode drop of the plates during evaluation (`kick_mv`) and the average power from the supply and the clock source over one conversion (`power_uw`).
+`cmp_decide` drives the comparator from 0.32 pF plates set through 50 Ohm and released about 0.5 ns before clk rises, so kickback is held on the plates as in the converter. The input alternates between +1 mV and -1 mV for seven decisions out of 20 cycles of 10 ns, the stage-2 duty. It prints the worst delay from clk rising to q crossing vdd/2 (`tdec_ns`), the common-mode drop of the plates during evaluation (`kick_mv`) and the average power from the supply and the clock source over one conversion (`power_uw`).
 
 `cmp_offset` finds the input offset of one mismatch sample by a 16-step binary search over single decisions from reset, starting at +-50 mV. A search that ends at either limit prints no figure.
 
