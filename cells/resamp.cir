@@ -1,12 +1,12 @@
 .ports io:inp io:inn out:outp out:outn in:vcm in:rst in:rstb in:amp in:ampb in:ibias io:vdd io:vss
 
 * BIAS
-MB1 ibias ibias vss vss nfet_01v8 W=4 L=1 ; diode for the 10 uA reference, 2.5 uA per square like every mirror below
+MB1 ibias ibias vss vss nfet_01v8 W=8 L=2 ; diode for the 10 uA reference, 2.5 uA per square like every NMOS mirror below
 MB3 pb pb vdd vdd pfet_01v8_lvt W=12 L=1.5 nf=2 ; load reference, 10 uA from the replica pair
 Cw1 pb vss 3f ; wire estimate
 
 * INPUT STAGE
-MT tail ibias vss vss nfet_01v8 W=36 L=1 nf=9 ; 90 uA tail, 0.11 V saturation voltage at ss_cold under an lvt pair
+MT tail ibias vss vss nfet_01v8 W=72 L=2 nf=9 ; 90 uA tail, 0.11 V saturation voltage at ss_cold under an lvt pair
 M1 gn inp tail vss nfet_01v8_lvt W=32 L=0.75 nf=8 ; 24 um2 for 1.1 mV offset sigma, weak inversion for gm and tail headroom
 M2 gp inn tail vss nfet_01v8_lvt W=32 L=0.75 nf=8 ; matched to M1
 * The replica fingers carry a fixed ninth of the tail whatever the differential input, and the loads mirror it.
@@ -25,8 +25,8 @@ Cw4 gp vss 5f ; wire estimate
 * OUTPUT STAGE
 M7 outn gn vdd vdd pfet_01v8_lvt W=80 L=1 nf=16 ; 110 uA driver, L=1 for second-stage gain
 M8 outp gp vdd vdd pfet_01v8_lvt W=80 L=1 nf=16 ; matched to M7
-M9 outn ibias vss vss nfet_01v8 W=44 L=1 nf=11 ; 110 uA sink
-M10 outp ibias vss vss nfet_01v8 W=44 L=1 nf=11 ; matched to M9
+M9 outn ibias vss vss nfet_01v8 W=88 L=2 nf=11 ; 110 uA sink, L=2 for output resistance down to 0.4 V
+M10 outp ibias vss vss nfet_01v8 W=88 L=2 nf=11 ; matched to M9
 RZ1 gn zn vss res_high_po W=1.41 L=8 ; Miller zero moved into the left half plane
 RZ2 gp zp vss res_high_po W=1.41 L=8 ; matched to RZ1
 CC1 zn outn cap_mim_m3_1 W=12.5 L=12.5 ; Miller capacitor for 27 MHz loop crossover at tt
@@ -41,7 +41,7 @@ MC1 cmfb sense ctail vss nfet_01v8_lvt W=4 L=0.5 ; sense side of the error pair,
 MC2 cmo vcm ctail vss nfet_01v8_lvt W=4 L=0.5 ; reference side
 MC3 cmfb cmfb vdd vdd pfet_01v8_lvt W=2 L=0.5 ; diode, 1:1 into M5 and M6
 MC4 cmo cmo vdd vdd pfet_01v8_lvt W=2 L=0.5 ; diode, keeps MC2 at the same drain voltage
-MCT ctail ibias vss vss nfet_01v8 W=4 L=1 ; 10 uA error-pair tail
+MCT ctail ibias vss vss nfet_01v8 W=8 L=2 ; 10 uA error-pair tail
 RS1 sp sense vss res_high_po W=0.35 L=540 ; 500 kOhm sense, ten times the output resistance
 RS2 sn sense vss res_high_po W=0.35 L=540 ; matched to RS1
 CS1 sp sense cap_mim_m3_1 W=5 L=5 ; sense bypass, keeps the sense node free of a pole

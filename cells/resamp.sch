@@ -17,12 +17,12 @@ C {ipin.sym} -300 320 0 0 {name=p8 lab=ampb}
 C {ipin.sym} -300 360 0 0 {name=p9 lab=ibias}
 C {iopin.sym} -300 400 0 0 {name=p10 lab=vdd}
 C {iopin.sym} -300 440 0 0 {name=p11 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625}
 C {lab_pin.sym} 20 -30 0 1 {name=l0D lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l0G lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l0S lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l0B lab=vss}
-T {diode for the 10 uA reference, 2.5 uA per square like every mirror below} 60 40 0 0 0.2 0.2 {}
+T {diode for the 10 uA reference, 2.5 uA per square like every NMOS mirror below} 60 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MB3 L=1.5 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.02417 nrs=0.02417}
 C {lab_pin.sym} 420 30 0 1 {name=l1D lab=pb}
 C {lab_pin.sym} 380 0 0 0 {name=l1G lab=pb}
@@ -33,7 +33,7 @@ C {capa.sym} 800 0 0 0 {name=Cw1 m=1 value=3f}
 C {lab_pin.sym} 800 -30 0 1 {name=l2p lab=pb}
 C {lab_pin.sym} 800 30 0 1 {name=l2m lab=vss}
 T {wire estimate} 860 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MT L=1 W=36 nf=9 mult=1 model=nfet_01v8 spiceprefix=X ad=5.8 as=5.8 pd=42.9 ps=42.9 nrd=0.008056 nrs=0.008056}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MT L=2 W=72 nf=9 mult=1 model=nfet_01v8 spiceprefix=X ad=11.6 as=11.6 pd=82.9 ps=82.9 nrd=0.004028 nrs=0.004028}
 C {lab_pin.sym} 1220 -30 0 1 {name=l3D lab=tail}
 C {lab_pin.sym} 1180 0 0 0 {name=l3G lab=ibias}
 C {lab_pin.sym} 1220 30 0 1 {name=l3S lab=vss}
@@ -111,13 +111,13 @@ C {lab_pin.sym} 1580 400 0 0 {name=l16G lab=gp}
 C {lab_pin.sym} 1620 370 0 1 {name=l16S lab=vdd}
 C {lab_pin.sym} 1620 400 0 1 {name=l16B lab=vdd}
 T {matched to M7} 1660 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=M9 L=1 W=44 nf=11 mult=1 model=nfet_01v8 spiceprefix=X ad=6.96 as=6.96 pd=51.48 ps=51.48 nrd=0.006591 nrs=0.006591}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=M9 L=2 W=88 nf=11 mult=1 model=nfet_01v8 spiceprefix=X ad=13.92 as=13.92 pd=99.48 ps=99.48 nrd=0.003295 nrs=0.003295}
 C {lab_pin.sym} 2020 370 0 1 {name=l17D lab=outn}
 C {lab_pin.sym} 1980 400 0 0 {name=l17G lab=ibias}
 C {lab_pin.sym} 2020 430 0 1 {name=l17S lab=vss}
 C {lab_pin.sym} 2020 400 0 1 {name=l17B lab=vss}
-T {110 uA sink} 2060 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M10 L=1 W=44 nf=11 mult=1 model=nfet_01v8 spiceprefix=X ad=6.96 as=6.96 pd=51.48 ps=51.48 nrd=0.006591 nrs=0.006591}
+T {110 uA sink, L=2 for output resistance down to 0.4 V} 2060 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=M10 L=2 W=88 nf=11 mult=1 model=nfet_01v8 spiceprefix=X ad=13.92 as=13.92 pd=99.48 ps=99.48 nrd=0.003295 nrs=0.003295}
 C {lab_pin.sym} 20 570 0 1 {name=l18D lab=outp}
 C {lab_pin.sym} -20 600 0 0 {name=l18G lab=ibias}
 C {lab_pin.sym} 20 630 0 1 {name=l18S lab=vss}
@@ -181,7 +181,7 @@ C {lab_pin.sym} -20 1000 0 0 {name=l30G lab=cmo}
 C {lab_pin.sym} 20 970 0 1 {name=l30S lab=vdd}
 C {lab_pin.sym} 20 1000 0 1 {name=l30B lab=vdd}
 T {diode, keeps MC2 at the same drain voltage} 60 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=MCT L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=MCT L=2 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625}
 C {lab_pin.sym} 420 970 0 1 {name=l31D lab=ctail}
 C {lab_pin.sym} 380 1000 0 0 {name=l31G lab=ibias}
 C {lab_pin.sym} 420 1030 0 1 {name=l31S lab=vss}
