@@ -140,9 +140,12 @@ xqn0 ln0 vcm pre preb vdd 0 tgate
 xqnd lnd vcm pre preb vdd 0 tgate
 
 .control
-save v(amp) v(lp5) v(ln5) v(ideal) v(outp) v(outn) v(inp) v(inn)
+save v(amp) v(lp5) v(ln5) v(ideal) v(vdd) i(vsup)
 tran 0.1n 812n 0 0.2n
 meas tran ideal_v find v(ideal) at=100n
+meas tran isupply avg i(vsup) from=100n to=370n
+let power_mw = -isupply * v(vdd)[0] * 1000
+print power_mw
 let ideal_neg_v = -ideal_v
 print ideal_neg_v
 wrdata amp_step.dat v(amp) v(lp5) v(ln5)

@@ -29,8 +29,8 @@ M9 outn ibias vss vss nfet_01v8 W=88 L=2 nf=11 ; 110 uA sink, L=2 for output res
 M10 outp ibias vss vss nfet_01v8 W=88 L=2 nf=11 ; matched to M9
 RZ1 gn zn vss res_high_po W=1.41 L=8 ; Miller zero moved into the left half plane
 RZ2 gp zp vss res_high_po W=1.41 L=8 ; matched to RZ1
-CC1 zn outn cap_mim_m3_1 W=12.5 L=12.5 ; Miller capacitor for 27 MHz loop crossover at tt
-CC2 zp outp cap_mim_m3_1 W=12.5 L=12.5 ; matched to CC1
+CC1 zn outn cap_mim_m3_1 W=12.2 L=12.2 ; 0.3 pF Miller capacitor for 27 MHz loop crossover at tt
+CC2 zp outp cap_mim_m3_1 W=12.2 L=12.2 ; matched to CC1
 Cw5 zn vss 2f ; wire estimate
 Cw6 zp vss 2f ; wire estimate
 Cw7 outp vss 10f ; wire estimate

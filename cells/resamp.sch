@@ -133,11 +133,11 @@ C {lab_pin.sym} 800 570 0 1 {name=l20P lab=gp}
 C {lab_pin.sym} 800 630 0 1 {name=l20M lab=zp}
 C {lab_pin.sym} 780 600 0 0 {name=l20B lab=vss}
 T {matched to RZ1} 860 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=CC1 model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=CC1 model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 570 0 1 {name=l21c0 lab=zn}
 C {lab_pin.sym} 1200 630 0 1 {name=l21c1 lab=outn}
-T {Miller capacitor for 27 MHz loop crossover at tt} 1260 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 600 0 0 {name=CC2 model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
+T {0.3 pF Miller capacitor for 27 MHz loop crossover at tt} 1260 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 600 0 0 {name=CC2 model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 570 0 1 {name=l22c0 lab=zp}
 C {lab_pin.sym} 1600 630 0 1 {name=l22c1 lab=outp}
 T {matched to CC1} 1660 640 0 0 0.2 0.2 {}
