@@ -2,22 +2,22 @@
 
 * BIAS
 MB1 ibias ibias vss vss nfet_01v8 W=8 L=2 ; diode for the 10 uA reference, 2.5 uA per square like every NMOS mirror below
-MB3 pb pb vdd vdd pfet_01v8_lvt W=12 L=1.5 nf=2 ; load reference, 10 uA from the replica pair
+MB2 pb pb vdd vdd pfet_01v8_lvt W=24 L=1.5 nf=4 ; load reference, 20 uA from the replica pair, fingers as in the loads
 Cw1 pb vss 3f ; wire estimate
 
 * INPUT STAGE
-MT tail ibias vss vss nfet_01v8 W=72 L=2 nf=9 ; 90 uA tail, 0.11 V saturation voltage at ss_cold under an lvt pair
+MT tail ibias vss vss nfet_01v8 W=80 L=2 nf=10 ; 100 uA tail, 0.11 V saturation voltage at ss_cold under an lvt pair
 M1 gn inp tail vss nfet_01v8_lvt W=32 L=0.75 nf=8 ; 24 um2 for 1.1 mV offset sigma, weak inversion for gm and tail headroom
 M2 gp inn tail vss nfet_01v8_lvt W=32 L=0.75 nf=8 ; matched to M1
-* The replica fingers carry a fixed ninth of the tail whatever the differential input, and the loads mirror it.
+* The replica fingers carry a fixed fifth of the tail whatever the differential input, and the loads mirror it.
 * The loads then follow the tail when the input common mode moves it, which keeps the input pair from
 * closing a positive common-mode loop through Cf around the low-voltage tail.
-M1R pb inp tail vss nfet_01v8_lvt W=4 L=0.75 ; replica finger, an eighth of M1
-M2R pb inn tail vss nfet_01v8_lvt W=4 L=0.75 ; replica finger, an eighth of M2
-M3 gn pb vdd vdd pfet_01v8_lvt W=42 L=1.5 nf=7 ; fixed load, 35 of the 40 uA, long for gain but short enough to keep the pb pole near 12 MHz
-M4 gp pb vdd vdd pfet_01v8_lvt W=42 L=1.5 nf=7 ; matched to M3
-M5 gn cmfb vdd vdd pfet_01v8_lvt W=2 L=0.5 ; common-mode control, an eighth of the load current, small to keep the cmfb pole above 200 MHz
-M6 gp cmfb vdd vdd pfet_01v8_lvt W=2 L=0.5 ; matched to M5
+M1R pb inp tail vss nfet_01v8_lvt W=8 L=0.75 nf=2 ; replica, a quarter of M1, 6 um2 so its mismatch stays inside the CMFB range
+M2R pb inn tail vss nfet_01v8_lvt W=8 L=0.75 nf=2 ; matched to M1R
+M3 gn pb vdd vdd pfet_01v8_lvt W=36 L=1.5 nf=6 ; fixed load, 30 of the 40 uA, long for gain but short enough to keep the pb pole above 10 MHz
+M4 gp pb vdd vdd pfet_01v8_lvt W=36 L=1.5 nf=6 ; matched to M3
+M5 gn cmfb vdd vdd pfet_01v8_lvt W=6 L=0.75 ; common-mode control, 10 uA nominal and 0 to 20 uA, short to keep the cmfb pole above 100 MHz
+M6 gp cmfb vdd vdd pfet_01v8_lvt W=6 L=0.75 ; matched to M5
 Cw2 tail vss 5f ; wire estimate
 Cw3 gn vss 5f ; wire estimate
 Cw4 gp vss 5f ; wire estimate
@@ -27,7 +27,7 @@ M7 outn gn vdd vdd pfet_01v8_lvt W=80 L=1 nf=16 ; 110 uA driver, L=1 for second-
 M8 outp gp vdd vdd pfet_01v8_lvt W=80 L=1 nf=16 ; matched to M7
 M9 outn ibias vss vss nfet_01v8 W=88 L=2 nf=11 ; 110 uA sink, L=2 for output resistance down to 0.4 V
 M10 outp ibias vss vss nfet_01v8 W=88 L=2 nf=11 ; matched to M9
-RZ1 gn zn vss res_high_po W=1.41 L=8 ; Miller zero moved into the left half plane
+RZ1 gn zn vss res_high_po W=1.41 L=8 ; 1.8 kOhm, above 1/gm of M7, puts the Miller zero in the left half plane
 RZ2 gp zp vss res_high_po W=1.41 L=8 ; matched to RZ1
 CC1 zn outn cap_mim_m3_1 W=12.2 L=12.2 ; 0.3 pF Miller capacitor for 27 MHz loop crossover at tt
 CC2 zp outp cap_mim_m3_1 W=12.2 L=12.2 ; matched to CC1
@@ -37,21 +37,27 @@ Cw7 outp vss 10f ; wire estimate
 Cw8 outn vss 10f ; wire estimate
 
 * COMMON-MODE FEEDBACK
-MC1 cmfb sense ctail vss nfet_01v8_lvt W=4 L=0.5 ; sense side of the error pair, small gate against the sense capacitors
-MC2 cmo vcm ctail vss nfet_01v8_lvt W=4 L=0.5 ; reference side
-MC3 cmfb cmfb vdd vdd pfet_01v8_lvt W=2 L=0.5 ; diode, 1:1 into M5 and M6
-MC4 cmo cmo vdd vdd pfet_01v8_lvt W=2 L=0.5 ; diode, keeps MC2 at the same drain voltage
-MCT ctail ibias vss vss nfet_01v8 W=8 L=2 ; 10 uA error-pair tail
+* The error pair is degenerated so that it can swing the control current over a quarter of the load
+* either way while its transconductance, and with it the loop crossover, stays near that of an
+* undegenerated pair at a quarter of the current.
+MC1 cmfb sense cs1 vss nfet_01v8_lvt W=8 L=0.5 nf=2 ; sense side, weak inversion for headroom over its tail
+MC2 cmo vcm cs2 vss nfet_01v8_lvt W=8 L=0.5 nf=2 ; reference side
+RC1 cs1 cs2 vss res_high_po W=0.35 L=13 ; 12 kOhm degeneration, about 45 uS from sense to control current
+MC3 cmfb cmfb vdd vdd pfet_01v8_lvt W=6 L=0.75 ; diode, 1:1 into M5 and M6
+MC4 cmo cmo vdd vdd pfet_01v8_lvt W=6 L=0.75 ; diode, keeps MC2 at the same drain voltage
+MCT1 cs1 ibias vss vss nfet_01v8 W=8 L=2 ; 10 uA half tail
+MCT2 cs2 ibias vss vss nfet_01v8 W=8 L=2 ; 10 uA half tail
 RS1 sp sense vss res_high_po W=0.35 L=540 ; 500 kOhm sense, ten times the output resistance
 RS2 sn sense vss res_high_po W=0.35 L=540 ; matched to RS1
-CS1 sp sense cap_mim_m3_1 W=5 L=5 ; sense bypass, keeps the sense node free of a pole
+CS1 sp sense cap_mim_m3_1 W=5 L=5 ; 53 fF bypass, the sense divider is capacitive above 6 MHz
 CS2 sn sense cap_mim_m3_1 W=5 L=5 ; matched to CS1
 Cw9 sense vss 3f ; wire estimate
 Cw10 cmfb vss 3f ; wire estimate
-Cw11 ctail vss 2f ; wire estimate
-Cw12 cmo vss 2f ; wire estimate
-Cw13 sp vss 2f ; wire estimate
-Cw14 sn vss 2f ; wire estimate
+Cw11 cs1 vss 2f ; wire estimate
+Cw12 cs2 vss 2f ; wire estimate
+Cw13 cmo vss 2f ; wire estimate
+Cw14 sp vss 2f ; wire estimate
+Cw15 sn vss 2f ; wire estimate
 
 * SENSE TAPS
 * The taps are closed in both phases and open only in the gap between them, where a testbench can insert a probe.
@@ -86,10 +92,10 @@ MF13 bp rst vcm vss nfet_01v8_lvt W=1 L=0.15 ; Cf reset
 MF14 bp rstb vcm vdd pfet_01v8_lvt W=2 L=0.35 ; Cf reset
 MF15 bn rst vcm vss nfet_01v8_lvt W=1 L=0.15 ; Cf reset
 MF16 bn rstb vcm vdd pfet_01v8_lvt W=2 L=0.35 ; Cf reset
-Cw15 fp vss 3f ; wire estimate
-Cw16 fn vss 3f ; wire estimate
-Cw17 bp vss 3f ; wire estimate
-Cw18 bn vss 3f ; wire estimate
+Cw16 fp vss 3f ; wire estimate
+Cw17 fn vss 3f ; wire estimate
+Cw18 bp vss 3f ; wire estimate
+Cw19 bn vss 3f ; wire estimate
 
 * RESET
 MR1 gn rst gp vss nfet_01v8_lvt W=16 L=0.15 nf=4 ; first-stage short, under 1 kOhm so a fully steered pair moves gn and gp apart by tens of mV

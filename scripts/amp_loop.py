@@ -56,6 +56,8 @@ def crossover(frequency, gain):
         log_f = math.log(frequency[k]) + weight * (math.log(frequency[k + 1]) - math.log(frequency[k]))
         frequencies.append(math.exp(log_f))
         margins.append(180 + phase[k] + weight * (phase[k + 1] - phase[k]))
+    if max(margins) > 180:
+        raise ValueError("the loop gain has the wrong sign at a crossing")
     return frequencies[-1], min(margins)
 
 
