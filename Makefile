@@ -25,7 +25,7 @@ build/cells/%.spice: cells/%.sch
 	rm build/cells/$*.raw.spice
 
 # TESTS AND SIGN-OFF
-.PHONY: test pytest sim
+.PHONY: test pytest sim plots
 pytest:
 	python3 -m pytest -q tests
 
@@ -35,3 +35,7 @@ test: all pytest logic-test
 
 sim: all
 	signoff sim signoff/kobsar.toml adc_dc --corner tt
+
+# DATASHEET PLOTS, FROM THE LAST SIGNOFF RUN (needs matplotlib)
+plots:
+	python3 -m scripts.plots build/signoff/kobsar/spec

@@ -1,11 +1,11 @@
 * Typed out by tools/dacswgen.py; edit that script, not this file.
 .ports in:up3 in:up2 in:up1 in:up0 in:dn3 in:dn2 in:dn1 in:dn0 in:trkd io:bp3 io:bp2 io:bp1 io:bp0 io:bpd io:bn3 io:bn2 io:bn1 io:bn0 io:bnd io:vrefp io:vrefn io:vcm io:vdd io:vss
 * 8 UNITS
-M3pu bp3 upb3 vrefp vdd pfet_01v8 W=3.2 L=0.15 ; 8 units to vrefp, stage 1 within 10 mV of a 400 mV step in 3.5 ns at ss_cold on 62.5 fF units
-M3pd bp3 dnn3 vrefn vss nfet_01v8 W=1.6 L=0.15 ; 8 units to vrefn, half the PMOS for its larger overdrive
+M3pu bp3 upb3 vrefp vdd pfet_01v8_lvt W=4.0 L=0.35 ; 8 units to vrefp, stage 1 within 10 mV of a 400 mV step in 3.5 ns at ss_cold on 62.5 fF units
+M3pd bp3 dnn3 vrefn vss nfet_01v8 W=1.6 L=0.15 ; 8 units to vrefn, 1.2 V of gate drive from 0.4 V
 M3pmn bp3 mid3 vcm vss nfet_01v8_lvt W=6.0 L=0.15 ; lvt vcm gate, mid-rail at ss_cold
 M3pmp bp3 midb3 vcm vdd pfet_01v8_lvt W=12.0 L=0.35 ; twice the n width, shortest lvt PMOS
-M3nu bn3 dnb3 vrefp vdd pfet_01v8 W=3.2 L=0.15 ; mirror of the p side
+M3nu bn3 dnb3 vrefp vdd pfet_01v8_lvt W=4.0 L=0.35 ; mirror of the p side
 M3nd bn3 upn3 vrefn vss nfet_01v8 W=1.6 L=0.15 ; mirror of the p side
 M3nmn bn3 mid3 vcm vss nfet_01v8_lvt W=6.0 L=0.15 ; mirror of the p side
 M3nmp bn3 midb3 vcm vdd pfet_01v8_lvt W=12.0 L=0.35 ; mirror of the p side
@@ -34,11 +34,11 @@ Cwdnn3 dnn3 vss 2.8f ; gate line to both sides, estimate
 Cwmid3 mid3 vss 2.8f ; gate line to both sides, estimate
 Cwmidb3 midb3 vss 2.8f ; gate line to both sides, estimate
 * 4 UNITS
-M2pu bp2 upb2 vrefp vdd pfet_01v8 W=1.6 L=0.15 ; 4 units to vrefp, stage 1 within 10 mV of a 400 mV step in 3.5 ns at ss_cold on 62.5 fF units
-M2pd bp2 dnn2 vrefn vss nfet_01v8 W=0.8 L=0.15 ; 4 units to vrefn, half the PMOS for its larger overdrive
+M2pu bp2 upb2 vrefp vdd pfet_01v8_lvt W=2.0 L=0.35 ; 4 units to vrefp, stage 1 within 10 mV of a 400 mV step in 3.5 ns at ss_cold on 62.5 fF units
+M2pd bp2 dnn2 vrefn vss nfet_01v8 W=0.8 L=0.15 ; 4 units to vrefn, 1.2 V of gate drive from 0.4 V
 M2pmn bp2 mid2 vcm vss nfet_01v8_lvt W=3.0 L=0.15 ; lvt vcm gate, mid-rail at ss_cold
 M2pmp bp2 midb2 vcm vdd pfet_01v8_lvt W=6.0 L=0.35 ; twice the n width, shortest lvt PMOS
-M2nu bn2 dnb2 vrefp vdd pfet_01v8 W=1.6 L=0.15 ; mirror of the p side
+M2nu bn2 dnb2 vrefp vdd pfet_01v8_lvt W=2.0 L=0.35 ; mirror of the p side
 M2nd bn2 upn2 vrefn vss nfet_01v8 W=0.8 L=0.15 ; mirror of the p side
 M2nmn bn2 mid2 vcm vss nfet_01v8_lvt W=3.0 L=0.15 ; mirror of the p side
 M2nmp bn2 midb2 vcm vdd pfet_01v8_lvt W=6.0 L=0.35 ; mirror of the p side
@@ -67,11 +67,11 @@ Cwdnn2 dnn2 vss 2.4f ; gate line to both sides, estimate
 Cwmid2 mid2 vss 2.4f ; gate line to both sides, estimate
 Cwmidb2 midb2 vss 2.4f ; gate line to both sides, estimate
 * 2 UNITS
-M1pu bp1 upb1 vrefp vdd pfet_01v8 W=0.8 L=0.15 ; 2 units to vrefp, stage 1 within 10 mV of a 400 mV step in 3.5 ns at ss_cold on 62.5 fF units
-M1pd bp1 dnn1 vrefn vss nfet_01v8 W=0.42 L=0.15 ; 2 units to vrefn, half the PMOS for its larger overdrive
+M1pu bp1 upb1 vrefp vdd pfet_01v8_lvt W=1.0 L=0.35 ; 2 units to vrefp, stage 1 within 10 mV of a 400 mV step in 3.5 ns at ss_cold on 62.5 fF units
+M1pd bp1 dnn1 vrefn vss nfet_01v8 W=0.42 L=0.15 ; 2 units to vrefn, 1.2 V of gate drive from 0.4 V
 M1pmn bp1 mid1 vcm vss nfet_01v8_lvt W=1.5 L=0.15 ; lvt vcm gate, mid-rail at ss_cold
 M1pmp bp1 midb1 vcm vdd pfet_01v8_lvt W=3.0 L=0.35 ; twice the n width, shortest lvt PMOS
-M1nu bn1 dnb1 vrefp vdd pfet_01v8 W=0.8 L=0.15 ; mirror of the p side
+M1nu bn1 dnb1 vrefp vdd pfet_01v8_lvt W=1.0 L=0.35 ; mirror of the p side
 M1nd bn1 upn1 vrefn vss nfet_01v8 W=0.42 L=0.15 ; mirror of the p side
 M1nmn bn1 mid1 vcm vss nfet_01v8_lvt W=1.5 L=0.15 ; mirror of the p side
 M1nmp bn1 midb1 vcm vdd pfet_01v8_lvt W=3.0 L=0.35 ; mirror of the p side
@@ -100,11 +100,11 @@ Cwdnn1 dnn1 vss 2.2f ; gate line to both sides, estimate
 Cwmid1 mid1 vss 2.2f ; gate line to both sides, estimate
 Cwmidb1 midb1 vss 2.2f ; gate line to both sides, estimate
 * 1 UNITS
-M0pu bp0 upb0 vrefp vdd pfet_01v8 W=0.42 L=0.15 ; 1 units to vrefp, stage 1 within 10 mV of a 400 mV step in 3.5 ns at ss_cold on 62.5 fF units
-M0pd bp0 dnn0 vrefn vss nfet_01v8 W=0.42 L=0.15 ; 1 units to vrefn, half the PMOS for its larger overdrive
+M0pu bp0 upb0 vrefp vdd pfet_01v8_lvt W=0.5 L=0.35 ; 1 units to vrefp, stage 1 within 10 mV of a 400 mV step in 3.5 ns at ss_cold on 62.5 fF units
+M0pd bp0 dnn0 vrefn vss nfet_01v8 W=0.42 L=0.15 ; 1 units to vrefn, 1.2 V of gate drive from 0.4 V
 M0pmn bp0 mid0 vcm vss nfet_01v8_lvt W=0.75 L=0.15 ; lvt vcm gate, mid-rail at ss_cold
 M0pmp bp0 midb0 vcm vdd pfet_01v8_lvt W=1.5 L=0.35 ; twice the n width, shortest lvt PMOS
-M0nu bn0 dnb0 vrefp vdd pfet_01v8 W=0.42 L=0.15 ; mirror of the p side
+M0nu bn0 dnb0 vrefp vdd pfet_01v8_lvt W=0.5 L=0.35 ; mirror of the p side
 M0nd bn0 upn0 vrefn vss nfet_01v8 W=0.42 L=0.15 ; mirror of the p side
 M0nmn bn0 mid0 vcm vss nfet_01v8_lvt W=0.75 L=0.15 ; mirror of the p side
 M0nmp bn0 midb0 vcm vdd pfet_01v8_lvt W=1.5 L=0.35 ; mirror of the p side

@@ -32,8 +32,9 @@ second reading of the plan added the cases S1 and S2.
      - major
      - The 50 mV are split: DAC 10 mV at each strobe, comparator offset 18 mV at three sigma,
        noise 3 mV, amplifier and stage-2 offsets 12 mV.
-     - stage1 bench, 30 mismatch samples 1 mV past two transitions, prints residue_v against the
-       +-0.8 V window and dac_error_mv at the strobes; own rows.
+     - stage1, 30 mismatch samples at tt 1 mV past two transitions, prints residue_v against the
+       +-0.8 V window and dac_error_mv at the strobes; stage1_corners does the same without
+       mismatch at every corner. Own rows residue, dac1_error and their corner twins.
    * - R3
      - With only its outputs shorted, the amplifier's first stage rails in cycles 7 to 11 while the
        live top plates swing its inputs, and stage 2 idles at its last code, so the real step at
@@ -83,7 +84,9 @@ second reading of the plan added the cases S1 and S2.
      - major
      - Bridge delays set to the logic's clock-to-output (0.3 to 0.6 ns), comparator clocks gated
        from the clock buffer, a 3.5 ns DAC window at ss_cold.
-     - stage1 prints dac_error_mv at every corner.
+     - stage1_corners prints dac_error_mv at every corner, stage1 over 30 samples at tt;
+       dac1_settle and dac2_settle hold each switch bank to its stage's error 3.5 ns after the
+       request at every corner.
    * - R10
      - A constant-gm reference holds gm near 1/R, so its current is 0.64 of nominal at ss_cold and
        1.58 at ff_hot, and a +-25% current target fails at both.

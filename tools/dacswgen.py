@@ -4,11 +4,12 @@ from pathlib import Path
 
 # PMOS to vrefp, NMOS to vrefn and the lvt vcm gate grow with the plate they drive. Widths per
 # unit capacitor were set so the largest plate settles 400 mV to its stage's error within the
-# 3.5 ns DAC window at ss_cold.
+# 3.5 ns DAC window at ss_cold. The vrefp switch is an lvt PMOS, because a standard PMOS has only
+# about 0.25 V of overdrive from a 1.2 V source at ss_cold.
 STAGES = {
-    "dacsw1": dict(weights=[8, 4, 2, 1], pmos=0.4, nmos=0.2, gate_n=0.75, gate_p=1.5, driver=0.25,
+    "dacsw1": dict(weights=[8, 4, 2, 1], pmos=0.5, nmos=0.2, gate_n=0.75, gate_p=1.5, driver=0.25,
                    why="stage 1 within 10 mV of a 400 mV step in 3.5 ns at ss_cold on 62.5 fF units"),
-    "dacsw2": dict(weights=[32, 16, 8, 4, 2, 1], pmos=0.03, nmos=0.016, gate_n=0.09, gate_p=0.18, driver=0.03,
+    "dacsw2": dict(weights=[32, 16, 8, 4, 2, 1], pmos=0.06, nmos=0.03, gate_n=0.09, gate_p=0.18, driver=0.03,
                    why="stage 2 within 3 mV of a 400 mV step in 3.5 ns at ss_cold on 5 fF units"),
 }
 MIN_W = 0.42
@@ -34,11 +35,11 @@ def bank(weights, pmos, nmos, gate_n, gate_p, driver, why):
         wd = width(driver, weight)
         lines.append(f"* {weight} UNITS")
         # p side: up goes to vrefp, dn to vrefn; n side the other way round
-        lines.append(f"M{k}pu bp{k} upb{k} vrefp vdd pfet_01v8 W={wp} L=0.15 ; {weight} units to vrefp, {why}")
-        lines.append(f"M{k}pd bp{k} dnn{k} vrefn vss nfet_01v8 W={wn} L=0.15 ; {weight} units to vrefn, half the PMOS for its larger overdrive")
+        lines.append(f"M{k}pu bp{k} upb{k} vrefp vdd pfet_01v8_lvt W={wp} L=0.35 ; {weight} units to vrefp, {why}")
+        lines.append(f"M{k}pd bp{k} dnn{k} vrefn vss nfet_01v8 W={wn} L=0.15 ; {weight} units to vrefn, 1.2 V of gate drive from 0.4 V")
         lines.append(f"M{k}pmn bp{k} mid{k} vcm vss nfet_01v8_lvt W={gn} L=0.15 ; lvt vcm gate, mid-rail at ss_cold")
         lines.append(f"M{k}pmp bp{k} midb{k} vcm vdd pfet_01v8_lvt W={gp} L=0.35 ; twice the n width, shortest lvt PMOS")
-        lines.append(f"M{k}nu bn{k} dnb{k} vrefp vdd pfet_01v8 W={wp} L=0.15 ; mirror of the p side")
+        lines.append(f"M{k}nu bn{k} dnb{k} vrefp vdd pfet_01v8_lvt W={wp} L=0.35 ; mirror of the p side")
         lines.append(f"M{k}nd bn{k} upn{k} vrefn vss nfet_01v8 W={wn} L=0.15 ; mirror of the p side")
         lines.append(f"M{k}nmn bn{k} mid{k} vcm vss nfet_01v8_lvt W={gn} L=0.15 ; mirror of the p side")
         lines.append(f"M{k}nmp bn{k} midb{k} vcm vdd pfet_01v8_lvt W={gp} L=0.35 ; mirror of the p side")

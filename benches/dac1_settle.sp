@@ -1,0 +1,44 @@
+stage-1 bottom-plate switches: largest capacitor from vcm to the references, error 3.5 ns after the request
+* SUPPLIES AND REFERENCES
+vvdd vdd_s 0 {vdd}
+rvdd vdd_s vdd 1
+cvdd vdd 0 100p
+vvrefp vrefp_s 0 1.2
+rvrefp vrefp_s vrefp 1
+cvrefp vrefp 0 100p
+vvrefn vrefn_s 0 0.4
+rvrefn vrefn_s vrefn 1
+cvrefn vrefn 0 100p
+vvcm vcm_s 0 0.8
+rvcm vcm_s vcm 1
+cvcm vcm 0 100p
+
+* CONTROL, AS THE LOGIC GIVES IT: THE LARGEST CAPACITOR ASKED UP AT 2 NS
+vup up_s 0 pwl(0 0 2n 0 2.1n {vdd})
+rup up_s up3 50
+vzero zero_s 0 0
+rzero zero_s z 50
+rdn zero_s dn3 50
+
+* SWITCHES AND BOTH ARRAYS, TOP PLATES FLOATING FROM VCM (16 units of 62.5 fF a side)
+xsw up3 z z z dn3 z z z z bp3 bp2 bp1 bp0 bpd bn3 bn2 bn1 bn0 bnd vrefp vrefn vcm vdd 0 dacsw1
+xdp topp bp3 bp2 bp1 bp0 bpd 0 cdac1
+xdn topn bn3 bn2 bn1 bn0 bnd 0 cdac1
+* 60 fF stands for the comparator input and the top-plate wiring
+ctopp topp 0 60f
+ctopn topn 0 60f
+
+.tran 10p 10n
+.control
+run
+* DAC error referred to the stage input, against the settled levels
+let d3 = v(bp3) - v(bn3)
+let d2 = v(bp2) - v(bn2)
+let d1 = v(bp1) - v(bn1)
+let d0 = v(bp0) - v(bn0)
+let error = (8 * (d3 - 0.8) + 4 * d2 + 2 * d1 + d0) / 16 * 1000
+meas tran dac_error_signed find error at=5.6n
+let dac_error = abs(dac_error_signed)
+echo "dac_error_mv = $&dac_error"
+.endc
+.end

@@ -1,0 +1,46 @@
+stage-2 bottom-plate switches: largest capacitor from vcm to the references, error 3.5 ns after the request
+* SUPPLIES AND REFERENCES
+vvdd vdd_s 0 {vdd}
+rvdd vdd_s vdd 1
+cvdd vdd 0 100p
+vvrefp vrefp_s 0 1.2
+rvrefp vrefp_s vrefp 1
+cvrefp vrefp 0 100p
+vvrefn vrefn_s 0 0.4
+rvrefn vrefn_s vrefn 1
+cvrefn vrefn 0 100p
+vvcm vcm_s 0 0.8
+rvcm vcm_s vcm 1
+cvcm vcm 0 100p
+
+* CONTROL, AS THE LOGIC GIVES IT: THE LARGEST CAPACITOR ASKED UP AT 2 NS
+vup up_s 0 pwl(0 0 2n 0 2.1n {vdd})
+rup up_s up5 50
+vzero zero_s 0 0
+rzero zero_s z 50
+rdn zero_s dn5 50
+
+* SWITCHES AND BOTH ARRAYS, TOP PLATES FLOATING FROM VCM (64 units of 5 fF a side)
+xsw up5 z z z z z dn5 z z z z z z bp5 bp4 bp3 bp2 bp1 bp0 bpd bn5 bn4 bn3 bn2 bn1 bn0 bnd vrefp vrefn vcm vdd 0 dacsw2
+xdp topp bp5 bp4 bp3 bp2 bp1 bp0 bpd 0 cdac2
+xdn topn bn5 bn4 bn3 bn2 bn1 bn0 bnd 0 cdac2
+* 20 fF stands for the comparator input and the top-plate wiring
+ctopp topp 0 20f
+ctopn topn 0 20f
+
+.tran 10p 10n
+.control
+run
+* DAC error referred to the stage input, against the settled levels
+let d5 = v(bp5) - v(bn5)
+let d4 = v(bp4) - v(bn4)
+let d3 = v(bp3) - v(bn3)
+let d2 = v(bp2) - v(bn2)
+let d1 = v(bp1) - v(bn1)
+let d0 = v(bp0) - v(bn0)
+let error = (32 * (d5 - 0.8) + 16 * d4 + 8 * d3 + 4 * d2 + 2 * d1 + d0) / 64 * 1000
+meas tran dac_error_signed find error at=5.6n
+let dac_error = abs(dac_error_signed)
+echo "dac_error_mv = $&dac_error"
+.endc
+.end

@@ -1,0 +1,3 @@
+kobsar first stage 1 mV past two transitions, nominal devices
+.include stage1.inc
+.end

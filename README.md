@@ -22,11 +22,38 @@ first-stage array as its input capacitor. The two stages work on successive samp
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one whole `signoff run signoff/kobsar.toml` on a clean clone (the CI run
+of 2026-12-23), simulated on the transistor schematics with junction areas and estimated wire loads.
+Nothing is drawn or extracted yet, so no figure comes from a layout. Mismatch rows use 30
+fixed-seed samples at tt; the other rows run at tt, ss_cold (ss, 1.62 V, -40 C, high R and C) and
+ff_hot (ff, 1.98 V, 110 C, low R and C).
 
-Figures marked schematic come from the transistor schematics with junction areas and estimated
-wire loads; nothing is drawn or extracted yet. What is not met or not built is listed in
-signoff/pending.
+| Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| DC error, eight inputs near first-stage transitions | 3 LSB | 1.16 | 0.95 | 0.72 | schematic |
+| Power at 5 MS/s, transistors (logic not included) | 1.6 mW (1.3 own) | 0.78 | | | schematic |
+| Input-referred offset, mean -3 sigma / +3 sigma | +-10 LSB | -4.5 / 4.0 | | | schematic, 30 samples |
+| Full-scale residue settling to 0.1% | 80 ns | 28.9 | 32.1 | 37.1 | schematic |
+| Differential loop phase margin | 55 deg | 68.7 | 68.9 | 66.1 | schematic |
+| Common-mode loop phase margin | 55 deg | 70.1 | 75.8 | 63.3 | schematic |
+| Bias start-up after the supply reaches 90% | 2 us | 0.045 | 0.085 | 0.045 | schematic |
+| Cycle-0 guard, stage-2 top plate to first reset | 0.3 ns min | 4.71 | 4.61 | 4.76 | schematic |
+| Worst residue 1 mV past a transition | 0.8 V | 0.43 | | | schematic, 30 samples |
+| Stage-1 DAC error at the strobe | 10 mV | 6.1 | | | schematic, 30 samples |
+| Amplifier open-loop gain over +-0.4 V | 63 dB min | | | 63.8 | schematic |
+| lvt transmission gate at 0.8 V | 10 kohm | | 5.9 | | schematic |
+| Bootstrapped switches, worst over 0.4 to 1.2 V | 300 ohm | 161 | 183 | 163 | schematic |
+| Bias gm at the reference's current density | 154 to 196 uS | 175 | 159 | 193 | schematic |
+| Comparator decision, 1 mV input | 3 ns | 0.76 | 1.27 | 0.56 | schematic |
+| Comparator offset sigma | 6 mV | 4.38 | | | schematic, 30 samples |
+| Unknown logic outputs after reset | 0 | 0 | | | RTL in Icarus |
+| SNDR near Nyquist, model | 56 dB | not built | | | |
+| Model against transistors | 1 LSB | not built | | | |
+| Logic bench around the model, routed slack and violations | 0, 0 ns, 0 | not built | | | |
+| Inter-stage gain from the test mode | | not built | | | |
+
+The rows still open are listed, with their reasons, in signoff/pending. The datasheet
+(doc/datasheet.md) has the ports, the timing and the main curves.
 
 ## Use
 
@@ -59,3 +86,20 @@ on the pending list.
 The schematics are typed out by tools/schgen.py from the device lists, which carry each size and
 its reason; the MIM arrays and the switch banks are regular and come from tools/cdacgen.py and
 tools/dacswgen.py. Edit the generator's input, not its output.
+
+## Run time
+
+The whole CI run on a clean clone took 7 min 11 s on 8 cores (52 CPU minutes), of which the
+sign-off's spec check took 424 s. The simulation time of each bench, summed over its runs and read
+from the modification times in its run folders, was:
+
+| Bench | Runs | Minutes | Longest run, minutes |
+|---|---|---|---|
+| stage1 | 30 | 34.8 | 1.3 |
+| adc_dc | 3 | 10.6 | 3.7 |
+| offset | 30 | 5.7 | 0.2 |
+| cmp_offset | 30 | 1.0 | 0.1 |
+| every other bench | 22 | under 1 | |
+
+The bench stage1_corners, added after that run, repeats stage1 once at each corner without
+mismatch and adds about 4 CPU minutes.
