@@ -9,8 +9,7 @@ rref vcm_s vcm 1
 cref vcm 0 100p
 
 * BIAS
-* A bench current source from vdd stands in for the bias cell.
-ibias vdd ibias 10u
+xbias ibias vdd 0 bias
 
 * PHASES
 * Both phases are held low. The amplifier's Cf switches and sense taps are then open, and bench tgates as

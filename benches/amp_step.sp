@@ -17,8 +17,7 @@ cref vcm 0 100p
 videal ideal 0 {ideal}
 
 * BIAS
-* A bench current source from vdd stands in for the bias cell.
-ibias vdd ibias 10u
+xbias ibias vdd 0 bias
 
 * PHASES
 * Conversion A: reset until 55 ns, amplification 55.5 to 375.5 ns. Conversion B: reset from 376 ns,

@@ -24,11 +24,11 @@ The residue amplifier (`resamp`) is a fully differential two-stage Miller amplif
 - Both plates of Cf are switched: to vcm in reset, to the summing node and the output in amplification. The reset charge of Cf then does not depend on how well the outputs are held.
 - The sense taps from the outputs are tgates closed in either phase and open only in the gap between rst and amp. With both phases held low, the Cf switches and the taps are all open, which is how `amp_loop` opens both loops.
 - Every mid-rail switch is lvt. The Cf switches to the summing node and to the output are two tgates wide (about 3 kOhm at ss_cold).
-- The cell draws 0.62 mW at tt, including the 10 uA of ibias.
+- The cell draws 0.72 mW at tt in amp_step, with the bias cell feeding ibias.
 
 ## Benches
 
-Each bench feeds ibias from a 10 uA source on vdd in place of the bias cell.
+Each bench feeds ibias from the bias cell, so the current follows the corner (11 uA at tt, 8 uA at ss_cold and 16 uA at ff_hot into a matched diode).
 
 `amp_step` replays cycles 7 to 19 twice. The stage-1 arrays sample 0.75 V of differential input through four bench tgates per top plate, their bottom plates go to vcm and then take the code b3, b2, b1 to vrefp and b0 to vrefn (through 1 Ohm and 100 pF, 100 ps edges), which leaves +0.1 V of residue. The second conversion mirrors the first. The load is both stage-2 arrays with a tgate per bottom plate; the plates start at vcm, and the second conversion finds them where the first one left them, at the other extreme. Amplification is held 320 ns. `scripts/amp_settle.py` takes the differential bottom-plate voltage of the 32-unit plates 1 ns before amplification ends as the final value, fails if it moved by more than 0.1% of itself in the 20 ns before, and prints the time from the amp edge until the output last leaves the band. `settle_ns` is the worse of the two steps.
 
@@ -38,19 +38,19 @@ Each bench feeds ibias from a 10 uA source on vdd in place of the bias cell.
 
 ## Results
 
-From `signoff sim signoff/kobsar.toml BENCH --corner CORNER` on the schematic:
+From `signoff sim signoff/kobsar.toml amp_loop amp_step amp_gain --corner tt,ss_cold,ff_hot` on the schematic, with the bias cell:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| settle_ns | 28.9 | 32.1 | 37.1 |
-| final_v (ideal 0.8) | 0.7945 | 0.7945 | 0.7931 |
-| pm_dm_deg | 68.7 | 68.9 | 66.1 |
-| fc_dm_mhz | 26.6 | 26.9 | 24.8 |
-| pm_cm_deg | 70.1 | 75.8 | 63.3 |
-| fc_cm_mhz | 14.0 | 12.7 | 14.9 |
-| gain_db | 65.6 | 64.5 | 63.8 |
-| power_mw | 0.62 | 0.56 | 0.68 |
+| settle_ns | 26.5 | 36.4 | 28.0 |
+| final_v (ideal 0.8) | 0.7945 | 0.7945 | 0.7932 |
+| pm_dm_deg | 68.5 | 69.6 | 65.4 |
+| fc_dm_mhz | 28.9 | 23.3 | 33.9 |
+| pm_cm_deg | 70.5 | 75.3 | 63.8 |
+| fc_cm_mhz | 14.7 | 11.7 | 18.5 |
+| gain_db | 65.6 | 64.6 | 63.7 |
+| power_mw | 0.72 | 0.47 | 1.10 |
 
 The final value is 0.7% short of eight times the residue, the static error of a loop gain near 45 dB. With 30 mismatch samples at tt (`--samples 30`), `settle_ns` spans 28.0 to 46.4 ns and `final_v` has a sigma of 24 mV, roughly 2.5 mV referred to the input; the loop figures move by less than 1.5 degrees and 1.5 MHz. With 30 samples at ff_hot, `gain_db` spans 63.7 to 64.0 dB and the balance point of the gain sweep, the input-referred offset, has a sigma of 1.7 mV.
 
-Note that the benches hold ibias at 10 uA, while the bias cell moves by -36% to +58% over the corners. With 6.4 uA at ss_cold the step settles in 42.7 ns and the differential loop crosses at 19.4 MHz with 70.6 degrees. With 15.8 uA at ff_hot it crosses at 34.0 MHz with 65.4 degrees (63.7 for the common mode) and draws 1.07 mW. These runs were made on copies of the decks with the source changed, not by signoff.
+The mismatch figures above were taken with a fixed 10 uA on ibias, before the benches were moved onto the bias cell.
