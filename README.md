@@ -30,20 +30,26 @@ ff_hot (ff, 1.98 V, 110 C, low R and C).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| DC error, eight inputs near first-stage transitions | 3 LSB | 1.16 | 0.95 | 0.72 | schematic |
+| DC error, eight inputs near first-stage transitions | 3 LSB | 1.29 | 0.95 | 1.29 | schematic |
 | Power at 5 MS/s, transistors (logic not included) | 1.6 mW (1.3 own) | 0.78 | | | schematic |
 | Input-referred offset, mean -3 sigma / +3 sigma | +-10 LSB | -4.5 / 4.0 | | | schematic, 30 samples |
-| Full-scale residue settling to 0.1% | 80 ns | 28.9 | 32.1 | 37.1 | schematic |
-| Differential loop phase margin | 55 deg | 68.7 | 68.9 | 66.1 | schematic |
-| Common-mode loop phase margin | 55 deg | 70.1 | 75.8 | 63.3 | schematic |
+| Full-scale residue settling to 0.1% | 80 ns | 26.5 | 36.4 | 28.0 | schematic |
+| Differential loop phase margin | 55 deg | 68.5 | 69.6 | 65.4 | schematic |
+| Differential loop crossover | 20 MHz min | 28.9 | 23.3 | 33.9 | schematic |
+| Common-mode loop phase margin | 55 deg | 70.5 | 75.3 | 63.8 | schematic |
+| Common-mode loop crossover | 25 MHz | 14.7 | 11.7 | 18.5 | schematic |
+| Amplifier open-loop gain over +-0.4 V | 63 dB min | | | 63.7 | schematic |
 | Bias start-up after the supply reaches 90% | 2 us | 0.045 | 0.085 | 0.045 | schematic |
-| Cycle-0 guard, stage-2 top plate to first reset | 0.3 ns min | 4.71 | 4.61 | 4.76 | schematic |
-| Worst residue 1 mV past a transition | 0.8 V | 0.43 | | | schematic, 30 samples |
-| Stage-1 DAC error at the strobe | 10 mV | 6.1 | | | schematic, 30 samples |
-| Amplifier open-loop gain over +-0.4 V | 63 dB min | | | 63.8 | schematic |
+| Bias gm at the reference's current density | 154 to 196 uS | 175 | 159 | 193 | schematic |
+| Cycle-0 guard, stage-2 top plate to first reset | 0.3 ns min | 4.71 | 4.59 | 4.76 | schematic |
+| Worst residue 1 mV past a transition | 0.8 V | 0.39 | 0.39 | 0.39 | schematic |
+| Same, 30 mismatch samples (worst) | 0.8 V | 0.45 | | | schematic |
+| Stage-1 DAC error at the strobe | 10 mV | 0.68 | 1.03 | 0.27 | schematic |
+| Same, 30 mismatch samples (worst) | 10 mV | 0.80 | | | schematic |
+| Stage-1 switch bank, 3.5 ns after the request | 10 mV | 1.19 | 0.15 | 0.45 | schematic |
+| Stage-2 switch bank, 3.5 ns after the request | 3 mV | 0.21 | 1.60 | 0.03 | schematic |
 | lvt transmission gate at 0.8 V | 10 kohm | | 5.9 | | schematic |
 | Bootstrapped switches, worst over 0.4 to 1.2 V | 300 ohm | 161 | 183 | 163 | schematic |
-| Bias gm at the reference's current density | 154 to 196 uS | 175 | 159 | 193 | schematic |
 | Comparator decision, 1 mV input | 3 ns | 0.76 | 1.27 | 0.56 | schematic |
 | Comparator offset sigma | 6 mV | 4.38 | | | schematic, 30 samples |
 | Unknown logic outputs after reset | 0 | 0 | | | RTL in Icarus |
@@ -89,17 +95,15 @@ tools/dacswgen.py. Edit the generator's input, not its output.
 
 ## Run time
 
-The whole CI run on a clean clone took 7 min 11 s on 8 cores (52 CPU minutes), of which the
-sign-off's spec check took 424 s. The simulation time of each bench, summed over its runs and read
+The whole CI run on a clean clone took 8 min 14 s on 8 cores (61 CPU minutes), of which the
+sign-off's spec check took 487 s. The simulation time of each bench, summed over its runs and read
 from the modification times in its run folders, was:
 
 | Bench | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|
-| stage1 | 30 | 34.8 | 1.3 |
-| adc_dc | 3 | 10.6 | 3.7 |
-| offset | 30 | 5.7 | 0.2 |
-| cmp_offset | 30 | 1.0 | 0.1 |
-| every other bench | 22 | under 1 | |
-
-The bench stage1_corners, added after that run, repeats stage1 once at each corner without
-mismatch and adds about 4 CPU minutes.
+| stage1 | 30 | 38.2 | 1.6 |
+| adc_dc | 3 | 11.5 | 3.9 |
+| offset | 30 | 6.3 | 0.3 |
+| stage1_corners | 3 | 3.9 | 1.4 |
+| cmp_offset | 30 | 0.9 | 0.1 |
+| every other bench | 26 | under 1 | |
