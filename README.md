@@ -106,4 +106,4 @@ from the modification times in its run folders, was:
 | offset | 30 | 6.3 | 0.3 |
 | stage1_corners | 3 | 3.9 | 1.4 |
 | cmp_offset | 30 | 0.9 | 0.1 |
-| every other bench | 26 | under 1 | |
+| every other bench | 24 | under 1 | |
