@@ -2,8 +2,7 @@
 
 * BIAS
 MB1 ibias ibias vss vss nfet_01v8 W=8 L=2 ; diode for the 10 uA reference, 2.5 uA per square like every NMOS mirror below
-MB2 pb pb vdd vdd pfet_01v8_lvt W=24 L=1.5 nf=4 ; load reference, 20 uA from the replica pair, fingers as in the loads
-Cw1 pb vss 3f ; wire estimate
+MB2 pb pb vdd vdd pfet_01v8_lvt W=64 L=2 nf=8 ; load reference, 20 uA from the replica pair, two thirds of a load at the same length
 
 * INPUT STAGE
 MT tail ibias vss vss nfet_01v8 W=80 L=2 nf=10 ; 100 uA tail, 0.11 V saturation voltage at ss_cold under an lvt pair
@@ -14,27 +13,20 @@ M2 gp inn tail vss nfet_01v8_lvt W=32 L=0.75 nf=8 ; matched to M1
 * closing a positive common-mode loop through Cf around the low-voltage tail.
 M1R pb inp tail vss nfet_01v8_lvt W=8 L=0.75 nf=2 ; replica, a quarter of M1, 6 um2 so its mismatch stays inside the CMFB range
 M2R pb inn tail vss nfet_01v8_lvt W=8 L=0.75 nf=2 ; matched to M1R
-M3 gn pb vdd vdd pfet_01v8_lvt W=36 L=1.5 nf=6 ; fixed load, 30 of the 40 uA, long for gain but short enough to keep the pb pole above 10 MHz
-M4 gp pb vdd vdd pfet_01v8_lvt W=36 L=1.5 nf=6 ; matched to M3
+M3 gn pb vdd vdd pfet_01v8_lvt W=96 L=2 nf=16 ; fixed load, 30 of the 40 uA; 2 um for gain, wide so that 0.23 V of saturation leaves room under M7 at ff, 1.62 V
+M4 gp pb vdd vdd pfet_01v8_lvt W=96 L=2 nf=16 ; matched to M3
 M5 gn cmfb vdd vdd pfet_01v8_lvt W=6 L=0.75 ; common-mode control, 10 uA nominal and 0 to 20 uA, short to keep the cmfb pole above 100 MHz
 M6 gp cmfb vdd vdd pfet_01v8_lvt W=6 L=0.75 ; matched to M5
-Cw2 tail vss 5f ; wire estimate
-Cw3 gn vss 5f ; wire estimate
-Cw4 gp vss 5f ; wire estimate
 
 * OUTPUT STAGE
-M7 outn gn vdd vdd pfet_01v8_lvt W=80 L=1 nf=16 ; 110 uA driver, L=1 for second-stage gain
-M8 outp gp vdd vdd pfet_01v8_lvt W=80 L=1 nf=16 ; matched to M7
-M9 outn ibias vss vss nfet_01v8 W=88 L=2 nf=11 ; 110 uA sink, L=2 for output resistance down to 0.4 V
-M10 outp ibias vss vss nfet_01v8 W=88 L=2 nf=11 ; matched to M9
+M7 outn gn vdd vdd pfet_01v8_lvt W=120 L=1 nf=24 ; 110 uA driver; wide for 0.26 V of saturation at outp = 1.2 V and 1.62 V, short to keep its gate load off the second pole
+M8 outp gp vdd vdd pfet_01v8_lvt W=120 L=1 nf=24 ; matched to M7
+M9 outn ibias vss vss nfet_01v8 W=176 L=4 nf=16 ; 110 uA sink, 4 um for output resistance down to 0.4 V; equal W/L to its 2 um diode, the CMFB takes up the mirror error
+M10 outp ibias vss vss nfet_01v8 W=176 L=4 nf=16 ; matched to M9
 RZ1 gn zn vss res_high_po W=1.41 L=8 ; 1.8 kOhm, above 1/gm of M7, puts the Miller zero in the left half plane
 RZ2 gp zp vss res_high_po W=1.41 L=8 ; matched to RZ1
 CC1 zn outn cap_mim_m3_1 W=12.2 L=12.2 ; 0.3 pF Miller capacitor for 27 MHz loop crossover at tt
 CC2 zp outp cap_mim_m3_1 W=12.2 L=12.2 ; matched to CC1
-Cw5 zn vss 2f ; wire estimate
-Cw6 zp vss 2f ; wire estimate
-Cw7 outp vss 10f ; wire estimate
-Cw8 outn vss 10f ; wire estimate
 
 * COMMON-MODE FEEDBACK
 * The error pair is degenerated so that it can swing the control current over a quarter of the load
@@ -51,13 +43,6 @@ RS1 sp sense vss res_high_po W=0.35 L=540 ; 500 kOhm sense, ten times the output
 RS2 sn sense vss res_high_po W=0.35 L=540 ; matched to RS1
 CS1 sp sense cap_mim_m3_1 W=5 L=5 ; 53 fF bypass, the sense divider is capacitive above 6 MHz
 CS2 sn sense cap_mim_m3_1 W=5 L=5 ; matched to CS1
-Cw9 sense vss 3f ; wire estimate
-Cw10 cmfb vss 3f ; wire estimate
-Cw11 cs1 vss 2f ; wire estimate
-Cw12 cs2 vss 2f ; wire estimate
-Cw13 cmo vss 2f ; wire estimate
-Cw14 sp vss 2f ; wire estimate
-Cw15 sn vss 2f ; wire estimate
 
 * SENSE TAPS
 * The taps are closed in both phases and open only in the gap between them, where a testbench can insert a probe.
@@ -92,10 +77,6 @@ MF13 bp rst vcm vss nfet_01v8_lvt W=1 L=0.15 ; Cf reset
 MF14 bp rstb vcm vdd pfet_01v8_lvt W=2 L=0.35 ; Cf reset
 MF15 bn rst vcm vss nfet_01v8_lvt W=1 L=0.15 ; Cf reset
 MF16 bn rstb vcm vdd pfet_01v8_lvt W=2 L=0.35 ; Cf reset
-Cw16 fp vss 3f ; wire estimate
-Cw17 fn vss 3f ; wire estimate
-Cw18 bp vss 3f ; wire estimate
-Cw19 bn vss 3f ; wire estimate
 
 * RESET
 MR1 gn rst gp vss nfet_01v8_lvt W=16 L=0.15 nf=4 ; first-stage short, under 1 kOhm so a fully steered pair moves gn and gp apart by tens of mV

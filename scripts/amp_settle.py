@@ -13,16 +13,21 @@ EDGE = 1e-9  # final value taken this long before amplification ends
 
 
 def load(path):
-    """Time, amplification phase and differential output from the deck's wrdata file."""
+    """Time, amplification phase, differential output and the ideal output from the deck's wrdata file."""
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 6 or data.shape[0] < 10:
-        raise ValueError(f"{path}: expected six columns and at least ten rows")
+    if data.shape[1] != 8 or data.shape[0] < 10:
+        raise ValueError(f"{path}: expected eight columns and at least ten rows")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: a value is not finite")
     time = data[:, 0]
-    if not (np.array_equal(time, data[:, 2]) and np.array_equal(time, data[:, 4])):
+    if not all(np.array_equal(time, data[:, column]) for column in (2, 4, 6)):
         raise ValueError(f"{path}: time columns disagree")
     if np.any(np.diff(time) <= 0):
         raise ValueError(f"{path}: time is not increasing")
-    return time, data[:, 1], data[:, 3] - data[:, 5]
+    ideal = data[:, 7]
+    if not (np.ptp(ideal) == 0 and ideal[0] > 0):
+        raise ValueError(f"{path}: the ideal output must be one positive value")
+    return time, data[:, 1], data[:, 3] - data[:, 5], float(ideal[0])
 
 
 def windows(time, phase):
@@ -71,17 +76,23 @@ def settle(time, output, start, end):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    time, phase, output = load(folder / "amp_step.dat")
+    time, phase, output, ideal = load(folder / "amp_step.dat")
     results = [settle(time, output, start, end) for start, end in windows(time, phase)]
     positive = [result for result in results if result[0] > 0]
     negative = [result for result in results if result[0] < 0]
     if len(positive) != 1 or len(negative) != 1:
         raise ValueError("expected one positive and one negative step")
-    print(f"final_v = {positive[0][0]:.5f}")
-    print(f"final_neg_v = {negative[0][0]:.5f}")
-    print(f"settle_pos_ns = {positive[0][1] * 1e9:.2f}")
-    print(f"settle_neg_ns = {negative[0][1] * 1e9:.2f}")
-    print(f"settle_ns = {max(positive[0][1], negative[0][1]) * 1e9:.2f}")
+    (final_pos, settle_pos), (final_neg, settle_neg) = positive[0], negative[0]
+    # The bench has no mismatch, so the two steps would mirror each other exactly but for what the
+    # first conversion leaves behind; their sum, over the gain of 8, is that memory at the input.
+    gain_error = max(abs(final_pos / ideal - 1), abs(-final_neg / ideal - 1))
+    print(f"final_v = {final_pos:.5f}")
+    print(f"final_neg_v = {final_neg:.5f}")
+    print(f"gain_error_pct = {gain_error * 100:.3f}")
+    print(f"memory_mv = {abs(final_pos + final_neg) / 8 * 1e3:.3f}")
+    print(f"settle_pos_ns = {settle_pos * 1e9:.2f}")
+    print(f"settle_neg_ns = {settle_neg * 1e9:.2f}")
+    print(f"settle_ns = {max(settle_pos, settle_neg) * 1e9:.2f}")
 
 
 if __name__ == "__main__":

@@ -4,8 +4,16 @@
 * SAMPLING
 xbootp vinp smp smpb bp3 bp2 bp1 bp0 bpd vdd vss bootstrap
 xbootn vinn smp smpb bn3 bn2 bn1 bn0 bnd vdd vss bootstrap
-xtopp topp vcm top topb vdd vss tgate
-xtopn topn vcm top topb vdd vss tgate
+* Four top-plate gates a side. With one, 55 ns of tracking left about 0.1% of the bottom plates'
+* jump on the 1.3 pF top plate at ss_cold, which the next residue carried.
+xtopp1 topp vcm top topb vdd vss tgate
+xtopp2 topp vcm top topb vdd vss tgate
+xtopp3 topp vcm top topb vdd vss tgate
+xtopp4 topp vcm top topb vdd vss tgate
+xtopn1 topn vcm top topb vdd vss tgate
+xtopn2 topn vcm top topb vdd vss tgate
+xtopn3 topn vcm top topb vdd vss tgate
+xtopn4 topn vcm top topb vdd vss tgate
 
 * DAC
 xdacp topp bp3 bp2 bp1 bp0 bpd vss cdac1
