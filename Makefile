@@ -1,9 +1,11 @@
-CELLS := $(basename $(notdir $(wildcard cells/*.cir)))
+# Drawn cells have only a .sch. The regular arrays are typed out from a device list (.cir) first.
+GENERATED := $(basename $(notdir $(wildcard cells/*.cir)))
+CELLS := $(sort $(GENERATED) $(basename $(notdir $(wildcard cells/*.sch))))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all cells
+.PHONY: all cells layout
 .SECONDARY:
-all: cells logic
+all: cells logic layout
 
 include rtl/logic.mk
 
@@ -15,7 +17,7 @@ cells/cdac1.cir cells/cdac2.cir: tools/cdacgen.py
 cells/dacsw1.cir cells/dacsw2.cir: tools/dacswgen.py
 	python3 tools/dacswgen.py
 
-cells/%.sch: cells/%.cir tools/schgen.py
+$(GENERATED:%=cells/%.sch): cells/%.sch: cells/%.cir tools/schgen.py
 	python3 tools/schgen.py $<
 
 build/cells/%.spice: cells/%.sch
@@ -23,6 +25,18 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells -N $*.raw.spice $<
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e 's/^\*+/+/' -e '/^\.end$$/d' build/cells/$*.raw.spice > $@
 	rm build/cells/$*.raw.spice
+
+# LAYOUT
+# Magic reports an error in a script without failing, so the rule checks that the GDS was written.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/resamp.gds
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { tail -5 build/layout/$*.log; exit 1; }
 
 # TESTS AND SIGN-OFF
 .PHONY: test pytest sim plots

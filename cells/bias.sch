@@ -4,101 +4,131 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by tools/schgen.py from bias.cir; edit that file, not this one.} 0 -200 0 0 0.4 0.4 {}
-C {opin.sym} -300 0 0 0 {name=p0 lab=ibias}
-C {iopin.sym} -300 40 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -300 80 0 0 {name=p2 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
-C {lab_pin.sym} 20 -30 0 1 {name=l0D lab=n1}
-C {lab_pin.sym} -20 0 0 0 {name=l0G lab=n1}
-C {lab_pin.sym} 20 30 0 1 {name=l0S lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=l0B lab=vss}
-T {diode, W/L 4 for 5 uA near moderate inversion; long for matching to M2} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
-C {lab_pin.sym} 420 -30 0 1 {name=l1D lab=pg}
-C {lab_pin.sym} 380 0 0 0 {name=l1G lab=n1}
-C {lab_pin.sym} 420 30 0 1 {name=l1S lab=rs}
-C {lab_pin.sym} 420 0 0 1 {name=l1B lab=vss}
-T {four times M1, repeated} 460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
-C {lab_pin.sym} 820 -30 0 1 {name=l2D lab=pg}
-C {lab_pin.sym} 780 0 0 0 {name=l2G lab=n1}
-C {lab_pin.sym} 820 30 0 1 {name=l2S lab=rs}
-C {lab_pin.sym} 820 0 0 1 {name=l2B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
-C {lab_pin.sym} 1220 -30 0 1 {name=l3D lab=pg}
-C {lab_pin.sym} 1180 0 0 0 {name=l3G lab=n1}
-C {lab_pin.sym} 1220 30 0 1 {name=l3S lab=rs}
-C {lab_pin.sym} 1220 0 0 1 {name=l3B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M5 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
-C {lab_pin.sym} 1620 -30 0 1 {name=l4D lab=pg}
-C {lab_pin.sym} 1580 0 0 0 {name=l4G lab=n1}
-C {lab_pin.sym} 1620 30 0 1 {name=l4S lab=rs}
-C {lab_pin.sym} 1620 0 0 1 {name=l4B lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=R1 W=0.35 L=10.1 model=res_high_po mult=1 spiceprefix=X}
-C {lab_pin.sym} 2000 -30 0 1 {name=l5P lab=rs}
-C {lab_pin.sym} 2000 30 0 1 {name=l5M lab=vss}
-C {lab_pin.sym} 1980 0 0 0 {name=l5B lab=vss}
-T {10 kohm (about 1 kohm a square at 0.35 um) sets gm near 1/R; poly keeps gm within +-12% over corners} 2060 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M6 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
-C {lab_pin.sym} 20 230 0 1 {name=l6D lab=n1}
-C {lab_pin.sym} -20 200 0 0 {name=l6G lab=pg}
-C {lab_pin.sym} 20 170 0 1 {name=l6S lab=vdd}
-C {lab_pin.sym} 20 200 0 1 {name=l6B lab=vdd}
-T {mirror top, long for output resistance} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M7 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
-C {lab_pin.sym} 420 230 0 1 {name=l7D lab=pg}
-C {lab_pin.sym} 380 200 0 0 {name=l7G lab=pg}
-C {lab_pin.sym} 420 170 0 1 {name=l7S lab=vdd}
-C {lab_pin.sym} 420 200 0 1 {name=l7B lab=vdd}
-T {diode side of the mirror} 460 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=M8 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
-C {lab_pin.sym} 820 230 0 1 {name=l8D lab=ibias}
-C {lab_pin.sym} 780 200 0 0 {name=l8G lab=pg}
-C {lab_pin.sym} 820 170 0 1 {name=l8S lab=vdd}
-C {lab_pin.sym} 820 200 0 1 {name=l8B lab=vdd}
-T {5 uA} 860 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 200 0 0 {name=M9 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
-C {lab_pin.sym} 1220 230 0 1 {name=l9D lab=ibias}
-C {lab_pin.sym} 1180 200 0 0 {name=l9G lab=pg}
-C {lab_pin.sym} 1220 170 0 1 {name=l9S lab=vdd}
-C {lab_pin.sym} 1220 200 0 1 {name=l9B lab=vdd}
-T {5 uA} 1260 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=M10 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
-C {lab_pin.sym} 1620 230 0 1 {name=l10D lab=sx}
-C {lab_pin.sym} 1580 200 0 0 {name=l10G lab=vss}
-C {lab_pin.sym} 1620 170 0 1 {name=l10S lab=vdd}
-C {lab_pin.sym} 1620 200 0 1 {name=l10B lab=vdd}
-T {weak pull-up, under 0.5 uA once running} 1660 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=M11 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
-C {lab_pin.sym} 2020 170 0 1 {name=l11D lab=sx}
-C {lab_pin.sym} 1980 200 0 0 {name=l11G lab=n1}
-C {lab_pin.sym} 2020 230 0 1 {name=l11S lab=vss}
-C {lab_pin.sym} 2020 200 0 1 {name=l11B lab=vss}
-T {pulls sx low once the core conducts} 2060 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M12 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
-C {lab_pin.sym} 20 370 0 1 {name=l12D lab=pg}
-C {lab_pin.sym} -20 400 0 0 {name=l12G lab=sx}
-C {lab_pin.sym} 20 430 0 1 {name=l12S lab=vss}
-C {lab_pin.sym} 20 400 0 1 {name=l12B lab=vss}
-T {pulls the mirror gate down while sx is high; to ground, because cold PMOS thresholds near 1 V leave a kick into n1 stuck} 60 440 0 0 0.2 0.2 {}
-C {capa.sym} 400 400 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 400 370 0 1 {name=l13p lab=n1}
-C {lab_pin.sym} 400 430 0 1 {name=l13m lab=vss}
-T {gate line to five devices} 460 440 0 0 0.2 0.2 {}
-C {capa.sym} 800 400 0 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 800 370 0 1 {name=l14p lab=pg}
-C {lab_pin.sym} 800 430 0 1 {name=l14m lab=vdd}
-T {gate line to four devices} 860 440 0 0 0.2 0.2 {}
-C {capa.sym} 1200 400 0 0 {name=Cw3 m=1 value=3f}
-C {lab_pin.sym} 1200 370 0 1 {name=l15p lab=rs}
-C {lab_pin.sym} 1200 430 0 1 {name=l15m lab=vss}
-T {resistor head} 1260 440 0 0 0.2 0.2 {}
-C {capa.sym} 1600 400 0 0 {name=Cw4 m=1 value=1f}
-C {lab_pin.sym} 1600 370 0 1 {name=l16p lab=sx}
-C {lab_pin.sym} 1600 430 0 1 {name=l16m lab=vss}
-T {local} 1660 440 0 0 0.2 0.2 {}
-C {capa.sym} 2000 400 0 0 {name=Cw5 m=1 value=20f}
-C {lab_pin.sym} 2000 370 0 1 {name=l17p lab=ibias}
-C {lab_pin.sym} 2000 430 0 1 {name=l17m lab=vss}
-T {line across to the amplifier} 2060 440 0 0 0.2 0.2 {}
+T {START-UP} 40 -370 0 0 0.3 0.3 {}
+T {CONSTANT-GM CORE, K = 4} 560 -370 0 0 0.3 0.3 {}
+T {OUTPUT TO THE AMPLIFIER, TWICE THE BRANCH CURRENT} 1460 -370 0 0 0.3 0.3 {}
+T {diode, W/L 4 for 5 uA
+near moderate inversion;
+long for matching to M2} 630 100 0 1 0.2 0.2 {}
+T {four times M1, repeated} 810 35 0 0 0.2 0.2 {}
+T {10 kohm (about 1 kohm a square at 0.35 um)
+sets gm near 1/R; poly keeps gm
+within +-12% over corners} 1160 110 0 0 0.2 0.2 {}
+T {mirror top, long for
+output resistance} 630 -260 0 1 0.2 0.2 {}
+T {diode side of the mirror} 810 -245 0 0 0.2 0.2 {}
+T {5 uA} 1550 -245 0 0 0.2 0.2 {}
+T {5 uA} 1730 -245 0 0 0.2 0.2 {}
+T {weak pull-up, under
+0.5 uA once running} 90 -260 0 0 0.2 0.2 {}
+T {pulls sx low once
+the core conducts} 70 40 0 1 0.2 0.2 {}
+T {pulls the mirror gate down while
+sx is high; to ground, because
+cold PMOS thresholds near 1 V
+leave a kick into n1 stuck} 370 40 0 0 0.2 0.2 {}
+T {gate line to
+five devices} 570 -85 0 1 0.2 0.2 {}
+T {gate line to
+four devices} 1080 -160 0 0 0.2 0.2 {}
+T {resistor head} 915 149 0 0 0.2 0.2 {}
+T {local} 190 -60 0 1 0.2 0.2 {}
+T {line across to
+the amplifier} 1815 -11 0 0 0.2 0.2 {}
+N 0 -320 1720 -320 {lab=vdd}
+N 0 240 1060 240 {lab=vss}
+N 640 -200 640 -230 {lab=vdd}
+N 640 -230 640 -320 {lab=vdd}
+N 640 -170 640 -30 {lab=n1}
+N 640 0 640 30 {lab=vss}
+N 640 30 640 240 {lab=vss}
+N 680 0 680 -60 {lab=n1}
+N 640 -60 1300 -60 {lab=n1}
+N 760 -60 760 0 {lab=n1}
+N 940 -60 940 0 {lab=n1}
+N 1120 -60 1120 0 {lab=n1}
+N 1300 -60 1300 0 {lab=n1}
+N 580 -100 640 -100 {lab=n1}
+N 680 -200 760 -200 {lab=pg}
+N 760 -200 760 -140 {lab=pg}
+N 760 -140 800 -140 {lab=pg}
+N 800 -200 800 -230 {lab=vdd}
+N 800 -230 800 -320 {lab=vdd}
+N 800 -170 800 -30 {lab=pg}
+N 800 -100 1340 -100 {lab=pg}
+N 980 -30 980 -100 {lab=pg}
+N 1160 -30 1160 -100 {lab=pg}
+N 1340 -30 1340 -100 {lab=pg}
+N 1060 -100 1060 -120 {lab=pg}
+N 800 0 880 0 {lab=vss}
+N 980 0 1060 0 {lab=vss}
+N 1160 0 1240 0 {lab=vss}
+N 1340 0 1420 0 {lab=vss}
+N 800 30 800 80 {lab=rs}
+N 980 30 980 80 {lab=rs}
+N 1160 30 1160 80 {lab=rs}
+N 1340 30 1340 80 {lab=rs}
+N 800 80 1340 80 {lab=rs}
+N 1060 80 1060 110 {lab=rs}
+N 1060 170 1060 240 {lab=vss}
+N 900 80 900 100 {lab=rs}
+N 80 -200 80 -230 {lab=vdd}
+N 80 -230 80 -320 {lab=vdd}
+N 80 -170 80 -30 {lab=sx}
+N 80 0 80 30 {lab=vss}
+N 80 30 80 240 {lab=vss}
+N 80 -100 300 -100 {lab=sx}
+N 300 -100 300 0 {lab=sx}
+N 300 0 320 0 {lab=sx}
+N 200 -100 200 -70 {lab=sx}
+N 360 0 360 30 {lab=vss}
+N 360 30 360 240 {lab=vss}
+N 360 -30 360 -130 {lab=pg}
+N 1540 -200 1540 -230 {lab=vdd}
+N 1540 -230 1540 -320 {lab=vdd}
+N 1720 -200 1720 -230 {lab=vdd}
+N 1720 -230 1720 -320 {lab=vdd}
+N 1540 -170 1540 -120 {lab=ibias}
+N 1720 -170 1720 -120 {lab=ibias}
+N 1540 -120 1840 -120 {lab=ibias}
+N 1800 -120 1800 -90 {lab=ibias}
+C {opin.sym} 1840 -120 0 0 {name=p0 lab=ibias}
+C {iopin.sym} 0 -320 0 1 {name=p1 lab=vdd}
+C {iopin.sym} 0 240 0 1 {name=p2 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 1 {name=M1 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=M2 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {lab_pin.sym} 880 0 0 1 {name=l1 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=M3 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {lab_pin.sym} 1060 0 0 1 {name=l2 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 0 0 0 {name=M4 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {lab_pin.sym} 1240 0 0 1 {name=l3 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 0 0 0 {name=M5 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {lab_pin.sym} 1420 0 0 1 {name=l4 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1060 140 0 0 {name=R1 W=0.35 L=10.1 model=res_high_po mult=1 spiceprefix=X}
+C {lab_pin.sym} 1040 140 0 0 {name=l5 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 660 -200 0 1 {name=M6 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {sky130_fd_pr/pfet_01v8.sym} 780 -200 0 0 {name=M7 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 -200 0 0 {name=M8 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {lab_pin.sym} 1500 -200 0 0 {name=l6 lab=pg}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -200 0 0 {name=M9 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {lab_pin.sym} 1680 -200 0 0 {name=l7 lab=pg}
+C {sky130_fd_pr/pfet_01v8.sym} 60 -200 0 0 {name=M10 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
+C {lab_pin.sym} 40 -200 0 0 {name=l8 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 1 {name=M11 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
+C {lab_pin.sym} 120 0 0 1 {name=l9 lab=n1}
+C {sky130_fd_pr/nfet_01v8.sym} 340 0 0 0 {name=M12 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
+C {lab_pin.sym} 360 -130 0 1 {name=l10 lab=pg}
+C {capa.sym} 580 -70 0 0 {name=Cw1 m=1 value=5f}
+C {lab_pin.sym} 580 -40 0 0 {name=l11 lab=vss}
+C {capa.sym} 1060 -150 2 0 {name=Cw2 m=1 value=5f}
+C {lab_pin.sym} 1060 -180 0 1 {name=l12 lab=vdd}
+C {capa.sym} 900 130 0 0 {name=Cw3 m=1 value=3f}
+C {lab_pin.sym} 900 160 0 0 {name=l13 lab=vss}
+C {capa.sym} 200 -40 0 0 {name=Cw4 m=1 value=1f}
+C {lab_pin.sym} 200 -10 0 1 {name=l14 lab=vss}
+C {capa.sym} 1800 -60 0 0 {name=Cw5 m=1 value=20f}
+C {lab_pin.sym} 1800 -30 0 0 {name=l15 lab=vss}
+C {lab_wire.sym} 720 -60 0 1 {name=l16 lab=n1}
+C {lab_wire.sym} 1240 -100 0 1 {name=l17 lab=pg}
+C {lab_wire.sym} 1240 80 0 1 {name=l18 lab=rs}
+C {lab_wire.sym} 250 -100 0 1 {name=l19 lab=sx}

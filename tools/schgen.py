@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Type out an xschem schematic from a leaf cell's device list.
+"""Type out the xschem schematic of a regular array from its device list.
+
+Only the regular arrays still have a device list. The other leaf cells are
+drawn in xschem, and their .sch is the source.
 
 The list (cells/NAME.cir) is SPICE-like: '.ports' names the pins with their
 direction (in:, out:, io:), then one device a line with its reason after ';'.

@@ -80,7 +80,7 @@ on the pending list.
 
 | Folder | Content |
 |---|---|
-| cells/ | leaf cells: device lists (.cir) and the xschem schematics typed out from them (.sch) |
+| cells/ | leaf cells: xschem schematics (.sch), and device lists (.cir) for the regular arrays |
 | spice/ | hand-written levels: stage1, stage2, control and the top kobsar |
 | rtl/ | sar_ctrl, its d_cosim wrapper and its Icarus tests |
 | benches/ | ngspice decks, one a bench |
@@ -89,9 +89,10 @@ on the pending list.
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review and design notes |
 
-The schematics are typed out by tools/schgen.py from the device lists, which carry each size and
-its reason; the MIM arrays and the switch banks are regular and come from tools/cdacgen.py and
-tools/dacswgen.py. Edit the generator's input, not its output.
+Leaf cells are drawn in xschem, with each size's reason written beside its device. The regular
+arrays are the exception: tools/schgen.py types them out from device lists, and the lists of the MIM
+arrays and the switch banks come from tools/cdacgen.py and tools/dacswgen.py. For these, edit the
+generator's input, not its output.
 
 ## Run time
 
