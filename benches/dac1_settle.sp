@@ -28,6 +28,11 @@ xdn topn bn3 bn2 bn1 bn0 bnd 0 cdac1
 ctopp topp 0 60f
 ctopn topn 0 60f
 
+* The top plates float from vcm as they do after sampling; 1 GOhm to vcm gives them a DC level
+* without moving them in the 10 ns of the run.
+rtopp topp vcm 1g
+rtopn topn vcm 1g
+
 .tran 10p 10n
 .control
 run
@@ -40,5 +45,15 @@ let error = (8 * (d3 - 0.8) + 4 * d2 + 2 * d1 + d0) / 16 * 1000
 meas tran dac_error_signed find error at=5.6n
 let dac_error = abs(dac_error_signed)
 echo "dac_error_mv = $&dac_error"
+
+* BREAK BEFORE MAKE: BOTH VCM GATES OFF BEFORE EITHER REFERENCE GATE OPENS, AT HALF SUPPLY
+meas tran supply avg v(vdd) from=0 to=1n
+let half = supply / 2
+meas tran t_vcm_n when v(xsw.mid3)=half fall=1
+meas tran t_vcm_p when v(xsw.midb3)=half rise=1
+meas tran t_ref_p when v(xsw.upb3)=half fall=1
+meas tran t_ref_n when v(xsw.upn3)=half rise=1
+let break = (min(t_ref_p, t_ref_n) - max(t_vcm_n, t_vcm_p)) * 1e9
+echo "break_ns = $&break"
 .endc
 .end

@@ -28,6 +28,11 @@ xdn topn bn5 bn4 bn3 bn2 bn1 bn0 bnd 0 cdac2
 ctopp topp 0 20f
 ctopn topn 0 20f
 
+* The top plates float from vcm as they do after sampling; 1 GOhm to vcm gives them a DC level
+* without moving them in the 10 ns of the run.
+rtopp topp vcm 1g
+rtopn topn vcm 1g
+
 .tran 10p 10n
 .control
 run
@@ -42,5 +47,15 @@ let error = (32 * (d5 - 0.8) + 16 * d4 + 8 * d3 + 4 * d2 + 2 * d1 + d0) / 64 * 1
 meas tran dac_error_signed find error at=5.6n
 let dac_error = abs(dac_error_signed)
 echo "dac_error_mv = $&dac_error"
+
+* BREAK BEFORE MAKE: BOTH VCM GATES OFF BEFORE EITHER REFERENCE GATE OPENS, AT HALF SUPPLY
+meas tran supply avg v(vdd) from=0 to=1n
+let half = supply / 2
+meas tran t_vcm_n when v(xsw.mid5)=half fall=1
+meas tran t_vcm_p when v(xsw.midb5)=half rise=1
+meas tran t_ref_p when v(xsw.upb5)=half fall=1
+meas tran t_ref_n when v(xsw.upn5)=half rise=1
+let break = (min(t_ref_p, t_ref_n) - max(t_vcm_n, t_vcm_p)) * 1e9
+echo "break_ns = $&break"
 .endc
 .end

@@ -9,12 +9,16 @@ M3nu bn3 dnb3 vrefp vdd pfet_01v8_lvt W=4.0 L=0.35 ; mirror of the p side
 M3nd bn3 upn3 vrefn vss nfet_01v8 W=1.6 L=0.15 ; mirror of the p side
 M3nmn bn3 mid3 vcm vss nfet_01v8_lvt W=6.0 L=0.15 ; mirror of the p side
 M3nmp bn3 midb3 vcm vdd pfet_01v8_lvt W=12.0 L=0.35 ; mirror of the p side
-M3i1n upb3 up3 vss vss nfet_01v8 W=2.0 L=0.15 ; driver sized to its switch gates, edges under 200 ps
-M3i1p upb3 up3 vdd vdd pfet_01v8 W=4.0 L=0.15
+M3a1n upb3 up3 x3a1 vss nfet_01v8 W=4.0 L=0.15 ; driver sized to its switch gates, edges under 200 ps
+M3a1m x3a1 midn3 vss vss nfet_01v8 W=4.0 L=0.15
+M3a1p upb3 up3 vdd vdd pfet_01v8 W=4.0 L=0.15
+M3a1q upb3 midn3 vdd vdd pfet_01v8 W=4.0 L=0.15
 M3i2n upn3 upb3 vss vss nfet_01v8 W=2.0 L=0.15
 M3i2p upn3 upb3 vdd vdd pfet_01v8 W=4.0 L=0.15
-M3i3n dnb3 dn3 vss vss nfet_01v8 W=2.0 L=0.15
-M3i3p dnb3 dn3 vdd vdd pfet_01v8 W=4.0 L=0.15
+M3a3n dnb3 dn3 x3a3 vss nfet_01v8 W=4.0 L=0.15
+M3a3m x3a3 midn3 vss vss nfet_01v8 W=4.0 L=0.15
+M3a3p dnb3 dn3 vdd vdd pfet_01v8 W=4.0 L=0.15
+M3a3q dnb3 midn3 vdd vdd pfet_01v8 W=4.0 L=0.15
 M3i4n dnn3 dnb3 vss vss nfet_01v8 W=2.0 L=0.15
 M3i4p dnn3 dnb3 vdd vdd pfet_01v8 W=4.0 L=0.15
 M3o1 midx3 up3 vss vss nfet_01v8 W=0.42 L=0.15 ; NOR3 of up, dn and tracking
@@ -27,6 +31,8 @@ M3i5n midb3 midx3 vss vss nfet_01v8 W=2.0 L=0.15
 M3i5p midb3 midx3 vdd vdd pfet_01v8 W=4.0 L=0.15
 M3i6n mid3 midb3 vss vss nfet_01v8 W=2.0 L=0.15
 M3i6p mid3 midb3 vdd vdd pfet_01v8 W=4.0 L=0.15
+M3i7n midn3 mid3 vss vss nfet_01v8 W=0.42 L=0.15
+M3i7p midn3 mid3 vdd vdd pfet_01v8 W=0.84 L=0.15
 Cwupb3 upb3 vss 2.8f ; gate line to both sides, estimate
 Cwupn3 upn3 vss 2.8f ; gate line to both sides, estimate
 Cwdnb3 dnb3 vss 2.8f ; gate line to both sides, estimate
@@ -42,12 +48,16 @@ M2nu bn2 dnb2 vrefp vdd pfet_01v8_lvt W=2.0 L=0.35 ; mirror of the p side
 M2nd bn2 upn2 vrefn vss nfet_01v8 W=0.8 L=0.15 ; mirror of the p side
 M2nmn bn2 mid2 vcm vss nfet_01v8_lvt W=3.0 L=0.15 ; mirror of the p side
 M2nmp bn2 midb2 vcm vdd pfet_01v8_lvt W=6.0 L=0.35 ; mirror of the p side
-M2i1n upb2 up2 vss vss nfet_01v8 W=1.0 L=0.15 ; driver sized to its switch gates, edges under 200 ps
-M2i1p upb2 up2 vdd vdd pfet_01v8 W=2.0 L=0.15
+M2a1n upb2 up2 x2a1 vss nfet_01v8 W=2.0 L=0.15 ; driver sized to its switch gates, edges under 200 ps
+M2a1m x2a1 midn2 vss vss nfet_01v8 W=2.0 L=0.15
+M2a1p upb2 up2 vdd vdd pfet_01v8 W=2.0 L=0.15
+M2a1q upb2 midn2 vdd vdd pfet_01v8 W=2.0 L=0.15
 M2i2n upn2 upb2 vss vss nfet_01v8 W=1.0 L=0.15
 M2i2p upn2 upb2 vdd vdd pfet_01v8 W=2.0 L=0.15
-M2i3n dnb2 dn2 vss vss nfet_01v8 W=1.0 L=0.15
-M2i3p dnb2 dn2 vdd vdd pfet_01v8 W=2.0 L=0.15
+M2a3n dnb2 dn2 x2a3 vss nfet_01v8 W=2.0 L=0.15
+M2a3m x2a3 midn2 vss vss nfet_01v8 W=2.0 L=0.15
+M2a3p dnb2 dn2 vdd vdd pfet_01v8 W=2.0 L=0.15
+M2a3q dnb2 midn2 vdd vdd pfet_01v8 W=2.0 L=0.15
 M2i4n dnn2 dnb2 vss vss nfet_01v8 W=1.0 L=0.15
 M2i4p dnn2 dnb2 vdd vdd pfet_01v8 W=2.0 L=0.15
 M2o1 midx2 up2 vss vss nfet_01v8 W=0.42 L=0.15 ; NOR3 of up, dn and tracking
@@ -60,6 +70,8 @@ M2i5n midb2 midx2 vss vss nfet_01v8 W=1.0 L=0.15
 M2i5p midb2 midx2 vdd vdd pfet_01v8 W=2.0 L=0.15
 M2i6n mid2 midb2 vss vss nfet_01v8 W=1.0 L=0.15
 M2i6p mid2 midb2 vdd vdd pfet_01v8 W=2.0 L=0.15
+M2i7n midn2 mid2 vss vss nfet_01v8 W=0.42 L=0.15
+M2i7p midn2 mid2 vdd vdd pfet_01v8 W=0.84 L=0.15
 Cwupb2 upb2 vss 2.4f ; gate line to both sides, estimate
 Cwupn2 upn2 vss 2.4f ; gate line to both sides, estimate
 Cwdnb2 dnb2 vss 2.4f ; gate line to both sides, estimate
@@ -75,12 +87,16 @@ M1nu bn1 dnb1 vrefp vdd pfet_01v8_lvt W=1.0 L=0.35 ; mirror of the p side
 M1nd bn1 upn1 vrefn vss nfet_01v8 W=0.42 L=0.15 ; mirror of the p side
 M1nmn bn1 mid1 vcm vss nfet_01v8_lvt W=1.5 L=0.15 ; mirror of the p side
 M1nmp bn1 midb1 vcm vdd pfet_01v8_lvt W=3.0 L=0.35 ; mirror of the p side
-M1i1n upb1 up1 vss vss nfet_01v8 W=0.5 L=0.15 ; driver sized to its switch gates, edges under 200 ps
-M1i1p upb1 up1 vdd vdd pfet_01v8 W=1.0 L=0.15
+M1a1n upb1 up1 x1a1 vss nfet_01v8 W=1.0 L=0.15 ; driver sized to its switch gates, edges under 200 ps
+M1a1m x1a1 midn1 vss vss nfet_01v8 W=1.0 L=0.15
+M1a1p upb1 up1 vdd vdd pfet_01v8 W=1.0 L=0.15
+M1a1q upb1 midn1 vdd vdd pfet_01v8 W=1.0 L=0.15
 M1i2n upn1 upb1 vss vss nfet_01v8 W=0.5 L=0.15
 M1i2p upn1 upb1 vdd vdd pfet_01v8 W=1.0 L=0.15
-M1i3n dnb1 dn1 vss vss nfet_01v8 W=0.5 L=0.15
-M1i3p dnb1 dn1 vdd vdd pfet_01v8 W=1.0 L=0.15
+M1a3n dnb1 dn1 x1a3 vss nfet_01v8 W=1.0 L=0.15
+M1a3m x1a3 midn1 vss vss nfet_01v8 W=1.0 L=0.15
+M1a3p dnb1 dn1 vdd vdd pfet_01v8 W=1.0 L=0.15
+M1a3q dnb1 midn1 vdd vdd pfet_01v8 W=1.0 L=0.15
 M1i4n dnn1 dnb1 vss vss nfet_01v8 W=0.5 L=0.15
 M1i4p dnn1 dnb1 vdd vdd pfet_01v8 W=1.0 L=0.15
 M1o1 midx1 up1 vss vss nfet_01v8 W=0.42 L=0.15 ; NOR3 of up, dn and tracking
@@ -93,6 +109,8 @@ M1i5n midb1 midx1 vss vss nfet_01v8 W=0.5 L=0.15
 M1i5p midb1 midx1 vdd vdd pfet_01v8 W=1.0 L=0.15
 M1i6n mid1 midb1 vss vss nfet_01v8 W=0.5 L=0.15
 M1i6p mid1 midb1 vdd vdd pfet_01v8 W=1.0 L=0.15
+M1i7n midn1 mid1 vss vss nfet_01v8 W=0.42 L=0.15
+M1i7p midn1 mid1 vdd vdd pfet_01v8 W=0.84 L=0.15
 Cwupb1 upb1 vss 2.2f ; gate line to both sides, estimate
 Cwupn1 upn1 vss 2.2f ; gate line to both sides, estimate
 Cwdnb1 dnb1 vss 2.2f ; gate line to both sides, estimate
@@ -108,12 +126,16 @@ M0nu bn0 dnb0 vrefp vdd pfet_01v8_lvt W=0.5 L=0.35 ; mirror of the p side
 M0nd bn0 upn0 vrefn vss nfet_01v8 W=0.42 L=0.15 ; mirror of the p side
 M0nmn bn0 mid0 vcm vss nfet_01v8_lvt W=0.75 L=0.15 ; mirror of the p side
 M0nmp bn0 midb0 vcm vdd pfet_01v8_lvt W=1.5 L=0.35 ; mirror of the p side
-M0i1n upb0 up0 vss vss nfet_01v8 W=0.42 L=0.15 ; driver sized to its switch gates, edges under 200 ps
-M0i1p upb0 up0 vdd vdd pfet_01v8 W=0.84 L=0.15
+M0a1n upb0 up0 x0a1 vss nfet_01v8 W=0.84 L=0.15 ; driver sized to its switch gates, edges under 200 ps
+M0a1m x0a1 midn0 vss vss nfet_01v8 W=0.84 L=0.15
+M0a1p upb0 up0 vdd vdd pfet_01v8 W=0.84 L=0.15
+M0a1q upb0 midn0 vdd vdd pfet_01v8 W=0.84 L=0.15
 M0i2n upn0 upb0 vss vss nfet_01v8 W=0.42 L=0.15
 M0i2p upn0 upb0 vdd vdd pfet_01v8 W=0.84 L=0.15
-M0i3n dnb0 dn0 vss vss nfet_01v8 W=0.42 L=0.15
-M0i3p dnb0 dn0 vdd vdd pfet_01v8 W=0.84 L=0.15
+M0a3n dnb0 dn0 x0a3 vss nfet_01v8 W=0.84 L=0.15
+M0a3m x0a3 midn0 vss vss nfet_01v8 W=0.84 L=0.15
+M0a3p dnb0 dn0 vdd vdd pfet_01v8 W=0.84 L=0.15
+M0a3q dnb0 midn0 vdd vdd pfet_01v8 W=0.84 L=0.15
 M0i4n dnn0 dnb0 vss vss nfet_01v8 W=0.42 L=0.15
 M0i4p dnn0 dnb0 vdd vdd pfet_01v8 W=0.84 L=0.15
 M0o1 midx0 up0 vss vss nfet_01v8 W=0.42 L=0.15 ; NOR3 of up, dn and tracking
@@ -126,6 +148,8 @@ M0i5n midb0 midx0 vss vss nfet_01v8 W=0.42 L=0.15
 M0i5p midb0 midx0 vdd vdd pfet_01v8 W=0.84 L=0.15
 M0i6n mid0 midb0 vss vss nfet_01v8 W=0.42 L=0.15
 M0i6p mid0 midb0 vdd vdd pfet_01v8 W=0.84 L=0.15
+M0i7n midn0 mid0 vss vss nfet_01v8 W=0.42 L=0.15
+M0i7p midn0 mid0 vdd vdd pfet_01v8 W=0.84 L=0.15
 Cwupb0 upb0 vss 2.1f ; gate line to both sides, estimate
 Cwupn0 upn0 vss 2.1f ; gate line to both sides, estimate
 Cwdnb0 dnb0 vss 2.1f ; gate line to both sides, estimate

@@ -24,6 +24,14 @@ def inverter(name, out, inp, wn):
             f"M{name}p {out} {inp} vdd vdd pfet_01v8 W={round(2 * wn, 2)} L=0.15"]
 
 
+def nand(name, out, first, second, wn):
+    """Two series NMOS at twice the inverter's width, so the pull-down matches it."""
+    return [f"M{name}n {out} {first} x{name} vss nfet_01v8 W={round(2 * wn, 2)} L=0.15",
+            f"M{name}m x{name} {second} vss vss nfet_01v8 W={round(2 * wn, 2)} L=0.15",
+            f"M{name}p {out} {first} vdd vdd pfet_01v8 W={round(2 * wn, 2)} L=0.15",
+            f"M{name}q {out} {second} vdd vdd pfet_01v8 W={round(2 * wn, 2)} L=0.15"]
+
+
 def bank(weights, pmos, nmos, gate_n, gate_p, driver, why):
     bits = len(weights)
     ports = [f"in:up{k}" for k in reversed(range(bits))] + [f"in:dn{k}" for k in reversed(range(bits))] + ["in:trkd"]
@@ -43,8 +51,10 @@ def bank(weights, pmos, nmos, gate_n, gate_p, driver, why):
         lines.append(f"M{k}nd bn{k} upn{k} vrefn vss nfet_01v8 W={wn} L=0.15 ; mirror of the p side")
         lines.append(f"M{k}nmn bn{k} mid{k} vcm vss nfet_01v8_lvt W={gn} L=0.15 ; mirror of the p side")
         lines.append(f"M{k}nmp bn{k} midb{k} vcm vdd pfet_01v8_lvt W={gp} L=0.35 ; mirror of the p side")
-        drive = [*inverter(f"{k}i1", f"upb{k}", f"up{k}", wd), *inverter(f"{k}i2", f"upn{k}", f"upb{k}", wd),
-                 *inverter(f"{k}i3", f"dnb{k}", f"dn{k}", wd), *inverter(f"{k}i4", f"dnn{k}", f"dnb{k}", wd)]
+        # A reference gate opens only once both vcm gates are off (midn high), so the plate never
+        # connects a reference to vcm; the NAND is sized as the inverter it replaces.
+        drive = [*nand(f"{k}a1", f"upb{k}", f"up{k}", f"midn{k}", wd), *inverter(f"{k}i2", f"upn{k}", f"upb{k}", wd),
+                 *nand(f"{k}a3", f"dnb{k}", f"dn{k}", f"midn{k}", wd), *inverter(f"{k}i4", f"dnn{k}", f"dnb{k}", wd)]
         drive[0] += f" ; driver sized to its switch gates, edges under 200 ps"
         lines += drive
         # vcm gates close only when neither reference is asked for and the plate is off the input
@@ -54,7 +64,8 @@ def bank(weights, pmos, nmos, gate_n, gate_p, driver, why):
                   f"M{k}o4 midx{k} up{k} o4s{k} vdd pfet_01v8 W=1.26 L=0.15 ; three in series, so three times the width",
                   f"M{k}o5 o4s{k} dn{k} o5s{k} vdd pfet_01v8 W=1.26 L=0.15",
                   f"M{k}o6 o5s{k} trkd vdd vdd pfet_01v8 W=1.26 L=0.15"]
-        lines += [*inverter(f"{k}i5", f"midb{k}", f"midx{k}", wd), *inverter(f"{k}i6", f"mid{k}", f"midb{k}", wd)]
+        lines += [*inverter(f"{k}i5", f"midb{k}", f"midx{k}", wd), *inverter(f"{k}i6", f"mid{k}", f"midb{k}", wd),
+                  *inverter(f"{k}i7", f"midn{k}", f"mid{k}", MIN_W)]
         for net in (f"upb{k}", f"upn{k}", f"dnb{k}", f"dnn{k}", f"mid{k}", f"midb{k}"):
             lines.append(f"Cw{net} {net} vss {2 + 0.1 * weight:g}f ; gate line to both sides, estimate")
     lines.append("* DUMMY UNIT")
