@@ -31,6 +31,7 @@ module tb_sequence;
   int failures = 0;
   int codes = 0;
   int clipped = 0;
+  int boundaries = 0;
 
   function automatic logic [9:0] expected_code(logic [3:0] b1, logic [6:0] d2, logic test);
     int value;
@@ -125,8 +126,23 @@ module tb_sequence;
     endcase
   endfunction
 
+  // CLIP BOUNDARIES
+  // B1 = 15 with D2 = 95 and 96, and B1 = 0 with D2 = 31 and 32, put the output on
+  // either side of each clip limit. Frame f plays B1 and frame f + 1 plays D2.
+  int plan_b1 [0:199];
+  int plan_d2 [0:199];
+  int boundary_b1 [0:3] = '{15, 15, 0, 0};
+  int boundary_d2 [0:3] = '{95, 96, 31, 32};
+
+  task automatic plan_boundaries(int first);
+    for (int j = 0; j < 4; j++) begin
+      plan_b1[first + 2 * j] = boundary_b1[j];
+      plan_d2[first + 2 * j + 1] = boundary_d2[j];
+    end
+  endtask
+
   // FRAMES
-  task automatic run(int frames, int test_from, int test_to);
+  task automatic run(int frames, int test_from, int test_to, int first_boundary);
     cycle = 0;
     frame = 0;
     last_code = '0;
@@ -134,7 +150,10 @@ module tb_sequence;
       code1[f] = '0;
       test1[f] = 1'b0;
       code2[f] = '0;
+      plan_b1[f] = -1;
+      plan_d2[f] = -1;
     end
+    if (first_boundary >= 0) plan_boundaries(first_boundary);
 
     while (frame < frames) begin
       if (cycle == 0) pattern = $urandom % 4;
@@ -142,8 +161,9 @@ module tb_sequence;
 
       @(negedge clk);
       #2;
-      dec1 = play();
-      dec2 = play();
+      // a decision played in cycle c is read at the edge that starts cycle c + 1
+      dec1 = (plan_b1[frame] >= 0 && cycle >= 7 && cycle <= 10) ? plan_b1[frame][10-cycle] : play();
+      dec2 = (plan_d2[frame] >= 0 && cycle <= 6) ? plan_d2[frame][6-cycle] : play();
       if (cycle == 3) test_en = (frame >= test_from) && (frame < test_to);
       if ($urandom % 3 == 0) test_code = 4'($urandom);
       #0.5 check(1);
@@ -164,6 +184,13 @@ module tb_sequence;
           last_code = expected_code(code1[frame-1], code2[frame], test1[frame-1]);
           codes++;
           if (!test1[frame-1] && (last_code == 0 || last_code == 1023)) clipped++;
+          if (plan_b1[frame-1] >= 0 && plan_d2[frame] >= 0) begin
+            boundaries++;
+            if (code1[frame-1] != 4'(plan_b1[frame-1]) || code2[frame] != 7'(plan_d2[frame])) begin
+              failures++;
+              $display("frame %0d: boundary frame played B1 = %0d, D2 = %0d", frame, code1[frame-1], code2[frame]);
+            end
+          end
         end
         test1[frame] = test_en;
       end
@@ -186,16 +213,21 @@ module tb_sequence;
     #1 check_reset();
     #20 check_reset();
     release_reset();
-    run(60, 20, 30);
+    run(60, 20, 30, 2);
 
     #4.3 rst_n = 1'b0;
     #0.5 check_reset();
     #10 check_reset();
     release_reset();
-    run(40, 35, 38);
+    run(40, 35, 38, -1);
 
     $display("codes = %0d", codes);
     $display("clipped = %0d", clipped);
+    $display("boundaries = %0d", boundaries);
+    if (boundaries != 4) begin
+      failures++;
+      $display("expected 4 boundary frames");
+    end
     $display("failures = %0d", failures);
     if (failures != 0) $fatal(1);
     $finish;

@@ -9,7 +9,9 @@ import numpy as np
 LSB = 1.6 / 1024
 BITS = 10
 LATENCY_S = 230e-9   # from the dvalid strobe back to the middle of that sample's tracking
+READ_S = 5e-9        # the code is read this long after dvalid rises, in the middle of the strobe
 SETTLE_S = 0.4e-6    # strobes before this belong to conversions that start with the bias
+INPUTS = 8
 
 
 def read(path):
@@ -19,9 +21,11 @@ def read(path):
     rows = [line.split() for line in lines[1:] if line.strip()]
     if len(names) != 2 + 1 + BITS + 1 or not rows:
         raise ValueError(f"{path}: expected time, two inputs, dvalid and {BITS} code bits")
-    data = np.array(rows, dtype=float)
-    if data.shape[1] != len(names):
+    if any(len(row) != len(names) for row in rows):
         raise ValueError(f"{path}: rows do not match the header")
+    data = np.array(rows, dtype=float)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: a value is not finite")
     return data
 
 
@@ -35,7 +39,7 @@ def codes(data, supply):
     for index in strobes:
         if time[index] < SETTLE_S:
             continue
-        at = np.searchsorted(time, time[index] + 5e-9)
+        at = np.searchsorted(time, time[index] + READ_S)
         if at >= len(time):
             raise ValueError("the run ends before the last code can be read")
         value = int(sum(int(bit) << (BITS - 1 - k) for k, bit in enumerate(bits[at])))
@@ -55,8 +59,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     supply = float(os.environ["SIGNOFF_VDD"])
     pairs = codes(read(folder / "adc_dc.txt"), supply)
-    if len(pairs) != 8:
-        sys.exit(f"expected 8 codes after the bias settled, found {len(pairs)}")
+    if len(pairs) != INPUTS:
+        sys.exit(f"expected {INPUTS} codes after the bias settled, found {len(pairs)}")
     for number, (vin, code) in enumerate(pairs, 1):
         print(f"vin_{number}_mv = {vin * 1e3:.2f}")
         print(f"code_{number} = {code}")

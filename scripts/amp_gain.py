@@ -15,6 +15,8 @@ def load(path):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 6 or data.shape[0] < 3:
         raise ValueError(f"{path}: expected six columns and at least three rows")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: a value is not finite")
     sweep = data[:, 0]
     if not (np.allclose(sweep, data[:, 2]) and np.allclose(sweep, data[:, 4])):
         raise ValueError(f"{path}: sweep columns disagree")
@@ -23,7 +25,11 @@ def load(path):
 
 def worst_gain(sweep, outp, outn, vcm, swing=SWING):
     """Smallest incremental gain from the differential input to the inverted differential output,
-    between neighbouring sweep points that both lie inside the output range."""
+    between neighbouring sweep points that both lie inside the output range. The sweep must carry
+    each output across the whole range."""
+    for output in (outp, outn):
+        if not (np.max(output - vcm) >= swing and np.min(output - vcm) <= -swing):
+            raise ValueError(f"the sweep does not take each output {swing} V either side of vcm")
     inside = (np.abs(outp - vcm) <= swing) & (np.abs(outn - vcm) <= swing)
     both = inside[:-1] & inside[1:]
     if not both.any():

@@ -67,3 +67,27 @@ def test_missing_or_garbled_input_fails(tmp_path):
     (tmp_path / "amp_gain.dat").write_text("1 2 3 4 5 nonsense\n")
     with pytest.raises(ValueError):
         amp_gain.load(tmp_path / "amp_gain.dat")
+
+
+@pytest.mark.parametrize("where", [0, 1, 3, 5])
+def test_non_finite_value_fails(tmp_path, where):
+    # a NaN at the worst point would otherwise drop out of the minimum
+    data = table(*sweep([3000, 500, 3000], [0.0, 0.2, 0.3, 1.2]))
+    middle = np.argmin(np.abs(data[:, 0]))
+    data[middle, where] = np.nan
+    np.savetxt(tmp_path / "amp_gain.dat", data)
+    with pytest.raises(ValueError):
+        amp_gain.load(tmp_path / "amp_gain.dat")
+
+
+def test_short_sweep_fails():
+    # the outputs reach only 0.3 V either side, short of the 0.4 V range
+    with pytest.raises(ValueError):
+        amp_gain.worst_gain(*sweep([2000], [0.0, 0.6]))
+
+
+def test_sweep_short_on_one_side_fails():
+    vd, outp, outn, vcm = sweep([2000, 2000], [0.0, 0.4, 1.2])
+    keep = vd > -0.2e-3
+    with pytest.raises(ValueError):
+        amp_gain.worst_gain(vd[keep], outp[keep], outn[keep], vcm[keep])
