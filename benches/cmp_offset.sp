@@ -9,14 +9,18 @@ rsup vdd_s vdd 1
 cdec vdd 0 100p
 
 * INPUT PLATES
+* The plates are set through the stage-2 top-plate gates from a source of 50 ohm, and the gates open
+* 0.4 ns before the comparator clock rises, as the top plates do before the first decision.
 vinp srcp 0 dc {vcm}
 vinn srcn 0 dc {vcm}
 rinp srcp swp 50
 rinn srcn swn 50
-vhold hold 0 pulse(1 0 4.5n 100p 100p 20n 40n)
-sinp swp inp hold 0 plate
-sinn swn inn hold 0 plate
-.model plate sw vt=0.5 vh=0.1 ron=1 roff=1e12
+ven en_s 0 pwl(0 {vdd} 4.45n {vdd} 4.55n 0)
+ren en_s en 50
+venb enb_s 0 pwl(0 0 4.45n 0 4.55n {vdd})
+renb enb_s enb 50
+xgatep inp swp en enb vdd 0 tgate
+xgaten inn swn en enb vdd 0 tgate
 cinp inp 0 0.32p
 cinn inn 0 0.32p
 

@@ -84,5 +84,42 @@ let trk2_ns = trk2_width * 1e9
 let cmp1_ns = cmp1_width * 1e9
 let cmp2_ns = cmp2_width * 1e9
 print clock_to_output_ns trk1_ns rst_amp_ns trk2_ns cmp1_ns cmp2_ns
+
+* FIGURES AGAINST THE FRAME TABLE, COUNTED
+let errors = 0
+if abs(code - 700) > 0.5
+  let errors = errors + 1
+end
+if abs(b1 - 10) > 0.5
+  let errors = errors + 1
+end
+if abs(test_b1 - 6) > 0.5
+  let errors = errors + 1
+end
+if abs(raw_code - 92) > 0.5
+  let errors = errors + 1
+end
+if abs(code_normal - 700) > 0.5
+  let errors = errors + 1
+end
+if abs(trk1_ns - 65) > 0.2
+  let errors = errors + 1
+end
+if abs(rst_amp_ns - 115) > 0.2
+  let errors = errors + 1
+end
+if abs(trk2_ns - 80) > 0.2
+  let errors = errors + 1
+end
+if abs(cmp1_ns - 40) > 0.2
+  let errors = errors + 1
+end
+if abs(cmp2_ns - 70) > 0.2
+  let errors = errors + 1
+end
+if cmp1_test_max > 0.9
+  let errors = errors + 1
+end
+echo "errors = $&errors"
 .endc
 .end
