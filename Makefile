@@ -53,3 +53,12 @@ sim: all
 # DATASHEET PLOTS, FROM THE LAST SIGNOFF RUN (needs matplotlib)
 plots:
 	python3 -m scripts.plots build/signoff/kobsar/spec
+
+# RECORDED RUNS OUTSIDE CI
+.PHONY: crossings
+crossings: all
+	python3 tools/crossings.py
+
+.PHONY: mismatch
+mismatch: all
+	python3 tools/mismatch.py
