@@ -22,3 +22,8 @@ Cwb2 b2 vss 6f ; metal3 bottom plate to substrate, estimate
 Cwb1 b1 vss 3f ; metal3 bottom plate to substrate, estimate
 Cwb0 b0 vss 1.5f ; metal3 bottom plate to substrate, estimate
 Cwbd bd vss 1.5f ; metal3 bottom plate to substrate, estimate
+Cxb3 top b3 24.4f ; plate to plate beyond the MIM model, as extracted from a drawn unit
+Cxb2 top b2 12.2f ; plate to plate beyond the MIM model, as extracted from a drawn unit
+Cxb1 top b1 6.1f ; plate to plate beyond the MIM model, as extracted from a drawn unit
+Cxb0 top b0 3.05f ; plate to plate beyond the MIM model, as extracted from a drawn unit
+Cxbd top bd 3.05f ; plate to plate beyond the MIM model, as extracted from a drawn unit

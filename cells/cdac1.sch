@@ -100,3 +100,23 @@ C {capa.sym} 1200 600 0 0 {name=Cwbd m=1 value=1.5f}
 C {lab_pin.sym} 1200 570 0 1 {name=l21p lab=bd}
 C {lab_pin.sym} 1200 630 0 1 {name=l21m lab=vss}
 T {metal3 bottom plate to substrate, estimate} 1260 640 0 0 0.2 0.2 {}
+C {capa.sym} 1600 600 0 0 {name=Cxb3 m=1 value=24.4f}
+C {lab_pin.sym} 1600 570 0 1 {name=l22p lab=top}
+C {lab_pin.sym} 1600 630 0 1 {name=l22m lab=b3}
+T {plate to plate beyond the MIM model, as extracted from a drawn unit} 1660 640 0 0 0.2 0.2 {}
+C {capa.sym} 2000 600 0 0 {name=Cxb2 m=1 value=12.2f}
+C {lab_pin.sym} 2000 570 0 1 {name=l23p lab=top}
+C {lab_pin.sym} 2000 630 0 1 {name=l23m lab=b2}
+T {plate to plate beyond the MIM model, as extracted from a drawn unit} 2060 640 0 0 0.2 0.2 {}
+C {capa.sym} 0 800 0 0 {name=Cxb1 m=1 value=6.1f}
+C {lab_pin.sym} 0 770 0 1 {name=l24p lab=top}
+C {lab_pin.sym} 0 830 0 1 {name=l24m lab=b1}
+T {plate to plate beyond the MIM model, as extracted from a drawn unit} 60 840 0 0 0.2 0.2 {}
+C {capa.sym} 400 800 0 0 {name=Cxb0 m=1 value=3.05f}
+C {lab_pin.sym} 400 770 0 1 {name=l25p lab=top}
+C {lab_pin.sym} 400 830 0 1 {name=l25m lab=b0}
+T {plate to plate beyond the MIM model, as extracted from a drawn unit} 460 840 0 0 0.2 0.2 {}
+C {capa.sym} 800 800 0 0 {name=Cxbd m=1 value=3.05f}
+C {lab_pin.sym} 800 770 0 1 {name=l26p lab=top}
+C {lab_pin.sym} 800 830 0 1 {name=l26m lab=bd}
+T {plate to plate beyond the MIM model, as extracted from a drawn unit} 860 840 0 0 0.2 0.2 {}

@@ -72,3 +72,10 @@ Cwb2 b2 vss 1.2f ; metal3 bottom plate to substrate, estimate
 Cwb1 b1 vss 0.6f ; metal3 bottom plate to substrate, estimate
 Cwb0 b0 vss 0.3f ; metal3 bottom plate to substrate, estimate
 Cwbd bd vss 0.3f ; metal3 bottom plate to substrate, estimate
+Cxb5 top b5 8.96f ; plate to plate beyond the MIM model, as extracted from a drawn unit
+Cxb4 top b4 4.48f ; plate to plate beyond the MIM model, as extracted from a drawn unit
+Cxb3 top b3 2.24f ; plate to plate beyond the MIM model, as extracted from a drawn unit
+Cxb2 top b2 1.12f ; plate to plate beyond the MIM model, as extracted from a drawn unit
+Cxb1 top b1 0.56f ; plate to plate beyond the MIM model, as extracted from a drawn unit
+Cxb0 top b0 0.28f ; plate to plate beyond the MIM model, as extracted from a drawn unit
+Cxbd top bd 0.28f ; plate to plate beyond the MIM model, as extracted from a drawn unit

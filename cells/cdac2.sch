@@ -302,3 +302,31 @@ C {capa.sym} 2000 2200 0 0 {name=Cwbd m=1 value=0.3f}
 C {lab_pin.sym} 2000 2170 0 1 {name=l71p lab=bd}
 C {lab_pin.sym} 2000 2230 0 1 {name=l71m lab=vss}
 T {metal3 bottom plate to substrate, estimate} 2060 2240 0 0 0.2 0.2 {}
+C {capa.sym} 0 2400 0 0 {name=Cxb5 m=1 value=8.96f}
+C {lab_pin.sym} 0 2370 0 1 {name=l72p lab=top}
+C {lab_pin.sym} 0 2430 0 1 {name=l72m lab=b5}
+T {plate to plate beyond the MIM model, as extracted from a drawn unit} 60 2440 0 0 0.2 0.2 {}
+C {capa.sym} 400 2400 0 0 {name=Cxb4 m=1 value=4.48f}
+C {lab_pin.sym} 400 2370 0 1 {name=l73p lab=top}
+C {lab_pin.sym} 400 2430 0 1 {name=l73m lab=b4}
+T {plate to plate beyond the MIM model, as extracted from a drawn unit} 460 2440 0 0 0.2 0.2 {}
+C {capa.sym} 800 2400 0 0 {name=Cxb3 m=1 value=2.24f}
+C {lab_pin.sym} 800 2370 0 1 {name=l74p lab=top}
+C {lab_pin.sym} 800 2430 0 1 {name=l74m lab=b3}
+T {plate to plate beyond the MIM model, as extracted from a drawn unit} 860 2440 0 0 0.2 0.2 {}
+C {capa.sym} 1200 2400 0 0 {name=Cxb2 m=1 value=1.12f}
+C {lab_pin.sym} 1200 2370 0 1 {name=l75p lab=top}
+C {lab_pin.sym} 1200 2430 0 1 {name=l75m lab=b2}
+T {plate to plate beyond the MIM model, as extracted from a drawn unit} 1260 2440 0 0 0.2 0.2 {}
+C {capa.sym} 1600 2400 0 0 {name=Cxb1 m=1 value=0.56f}
+C {lab_pin.sym} 1600 2370 0 1 {name=l76p lab=top}
+C {lab_pin.sym} 1600 2430 0 1 {name=l76m lab=b1}
+T {plate to plate beyond the MIM model, as extracted from a drawn unit} 1660 2440 0 0 0.2 0.2 {}
+C {capa.sym} 2000 2400 0 0 {name=Cxb0 m=1 value=0.28f}
+C {lab_pin.sym} 2000 2370 0 1 {name=l77p lab=top}
+C {lab_pin.sym} 2000 2430 0 1 {name=l77m lab=b0}
+T {plate to plate beyond the MIM model, as extracted from a drawn unit} 2060 2440 0 0 0.2 0.2 {}
+C {capa.sym} 0 2600 0 0 {name=Cxbd m=1 value=0.28f}
+C {lab_pin.sym} 0 2570 0 1 {name=l78p lab=top}
+C {lab_pin.sym} 0 2630 0 1 {name=l78m lab=bd}
+T {plate to plate beyond the MIM model, as extracted from a drawn unit} 60 2640 0 0 0.2 0.2 {}

@@ -72,9 +72,10 @@ at a quarter of the current.} -1100 500 0 0 0.2 0.2 {}
 T {500 kOhm sense, ten times
 the output resistance} -340 425 0 1 0.2 0.2 {}
 T {matched to RS2} 340 425 0 0 0.2 0.2 {}
-T {53 fF bypass, the sense
-divider is capacitive
-above 6 MHz} -110 450 0 1 0.2 0.2 {}
+T {76 fF bypass, so the 27 fF
+of wiring on sense takes little
+of the common-mode loop gain;
+capacitive above 4 MHz} -110 450 0 1 0.2 0.2 {}
 T {matched to CS2} 110 450 0 0 0.2 0.2 {}
 T {sense side, weak inversion
 for headroom over its tail} -210 700 0 1 0.2 0.2 {}
@@ -426,8 +427,8 @@ C {sky130_fd_pr/res_high_po.sym} 300 410 0 1 {name=RS1 W=0.35 L=540 model=res_hi
 C {lab_pin.sym} 320 410 0 1 {name=l40 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -300 410 0 0 {name=RS2 W=0.35 L=540 model=res_high_po mult=1 spiceprefix=X}
 C {lab_pin.sym} -320 410 0 0 {name=l41 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 410 0 1 {name=CS1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 410 0 0 {name=CS2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 410 0 1 {name=CS1 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 410 0 0 {name=CS2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 300 0 1 {name=MS1 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
 C {lab_pin.sym} 960 300 0 1 {name=l56 lab=rst}
 C {lab_pin.sym} 820 300 0 0 {name=l57 lab=vss}

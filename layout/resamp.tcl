@@ -30,8 +30,8 @@ set devices {
     MCT2 nfet_01v8      8     2     1   {cs2 ibias vss}
     RS1  res_high_po    0.35  540   27  {sense sp}
     RS2  res_high_po    0.35  540   27  {sense sn}
-    CS1  cap_mim_m3_1   5     5     1   {sp sense}
-    CS2  cap_mim_m3_1   5     5     1   {sn sense}
+    CS1  cap_mim_m3_1   6     6     1   {sp sense}
+    CS2  cap_mim_m3_1   6     6     1   {sn sense}
     MS1  nfet_01v8_lvt  2     0.15  1   {sp rst outp}
     MS2  pfet_01v8_lvt  4     0.35  1   {sp rstb outp}
     MS3  nfet_01v8_lvt  2     0.15  1   {sp amp outp}
