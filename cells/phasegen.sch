@@ -23,9 +23,10 @@ T {squares the slow ramp, so every
 gate on a1 sees a sharp edge} 1090 135 0 0 0.2 0.2 {}
 T {next delay step} 1570 135 0 0 0.2 0.2 {}
 T {NAND: the top plate follows the
-early edge down; 2 um for both
-top-plate PMOS gates} 2740 110 0 0 0.2 0.2 {}
-T {drives two top-plate gates} 3090 135 0 0 0.2 0.2 {}
+early edge down; 4 um for the
+eight top-plate PMOS gates} 2740 110 0 0 0.2 0.2 {}
+T {drives eight top-plate gates,
+four a side} 3090 135 0 0 0.2 0.2 {}
 T {input switches follow
 one step later} 3430 135 0 0 0.2 0.2 {}
 T {drives both bootstraps} 3670 135 0 0 0.2 0.2 {}
@@ -34,9 +35,9 @@ for the late edge} 4070 135 0 0 0.2 0.2 {}
 T {drives four NOR gates
 and the dummy} 4470 135 0 0 0.2 0.2 {}
 T {delay nodes} 715 55 0 0 0.2 0.2 {}
-T {to both stage-1
+T {to the stage-1
 top-plate gates} 2935 55 0 0 0.2 0.2 {}
-T {to both stage-1 top-plate gates} 3175 55 0 0 0.2 0.2 {}
+T {to the stage-1 top-plate gates} 3175 55 0 0 0.2 0.2 {}
 T {to both
 bootstraps} 3475 55 0 0 0.2 0.2 {}
 T {to both bootstraps} 3775 55 0 0 0.2 0.2 {}
@@ -614,12 +615,12 @@ C {sky130_fd_pr/nfet_01v8.sym} 2020 100 0 0 {name=M85 L=0.15 W=0.42 nf=1 mult=1 
 C {sky130_fd_pr/pfet_01v8.sym} 2020 -100 0 0 {name=M86 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
 C {sky130_fd_pr/nfet_01v8.sym} 2260 100 0 0 {name=M87 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
 C {sky130_fd_pr/pfet_01v8.sym} 2260 -100 0 0 {name=M88 L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726}
-C {sky130_fd_pr/nfet_01v8.sym} 2620 70 0 0 {name=M13 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
-C {sky130_fd_pr/nfet_01v8.sym} 2620 160 0 0 {name=M14 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
-C {sky130_fd_pr/pfet_01v8.sym} 2620 -100 0 0 {name=M15 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
-C {sky130_fd_pr/pfet_01v8.sym} 2780 -100 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
-C {sky130_fd_pr/nfet_01v8.sym} 3060 100 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}
-C {sky130_fd_pr/pfet_01v8.sym} 3060 -100 0 0 {name=M18 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
+C {sky130_fd_pr/nfet_01v8.sym} 2620 70 0 0 {name=M13 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {sky130_fd_pr/nfet_01v8.sym} 2620 160 0 0 {name=M14 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {sky130_fd_pr/pfet_01v8.sym} 2620 -100 0 0 {name=M15 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {sky130_fd_pr/pfet_01v8.sym} 2780 -100 0 0 {name=M16 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {sky130_fd_pr/nfet_01v8.sym} 3060 100 0 0 {name=M17 L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667}
+C {sky130_fd_pr/pfet_01v8.sym} 3060 -100 0 0 {name=M18 L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 100 0 0 {name=M19 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 -100 0 0 {name=M20 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
 C {sky130_fd_pr/nfet_01v8.sym} 3640 100 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}

@@ -6,3 +6,5 @@ between its steps, against 0.3 to 1 ns. The stage-2 gate driver also rose in 0.7
 0.32 to 0.7 ns at ff_hot and 0.57 to 1.24 ns at ss_cold, and the gate driver is a taper of three
 inverters with edges of 0.17 ns at tt and 0.24 ns at ss_cold. The steps on the stage-2 side and the
 end of amplification at ss_cold are still above 1 ns.
+
+The delay steps were redrawn later, with the real loads in a bench of their own; see the note on the phase generator's steps.
