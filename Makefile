@@ -44,7 +44,9 @@ pytest:
 	python3 -m pytest -q tests
 
 test: all pytest logic-test
-	signoff run signoff/kobsar.toml; status=$$?; \
+	status=0; \
+	signoff run signoff/resamp.toml || status=1; \
+	signoff run signoff/kobsar.toml || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 sim: all
