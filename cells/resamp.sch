@@ -50,9 +50,10 @@ T {1.8 kOhm, above 1/gm of M7,
 puts the Miller zero in the
 left half plane} -540 -200 0 0 0.2 0.2 {}
 T {matched to RZ1} 540 -200 0 1 0.2 0.2 {}
-T {0.3 pF Miller capacitor
-for 27 MHz loop
-crossover at tt} -540 -90 0 0 0.2 0.2 {}
+T {0.27 pF Miller capacitor
+with its extracted wiring,
+20 MHz loop crossover at
+ss, 1.62 V, 110 C} -540 -90 0 0 0.2 0.2 {}
 T {matched to CC1} 540 -90 0 1 0.2 0.2 {}
 T {SENSE TAPS} -1180 185 0 0 0.3 0.3 {}
 T {The taps are closed in both phases and open only in the gap between them, where a testbench can insert a probe.} -1180 215 0 0 0.2 0.2 {}
@@ -404,8 +405,8 @@ C {sky130_fd_pr/res_high_po.sym} -660 -160 0 0 {name=RZ1 W=1.41 L=8 model=res_hi
 C {lab_pin.sym} -680 -160 0 0 {name=l20 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 660 -160 0 1 {name=RZ2 W=1.41 L=8 model=res_high_po mult=1 spiceprefix=X}
 C {lab_pin.sym} 680 -160 0 1 {name=l21 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -660 -70 0 0 {name=CC1 model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -70 0 1 {name=CC2 model=cap_mim_m3_1 W=12.2 L=12.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -660 -70 0 0 {name=CC1 model=cap_mim_m3_1 W=11.4 L=11.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -70 0 1 {name=CC2 model=cap_mim_m3_1 W=11.4 L=11.4 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -180 660 0 1 {name=MC1 L=0.5 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625}
 C {lab_pin.sym} -300 660 0 0 {name=l30 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 660 0 0 {name=MC2 L=0.5 W=8 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.03625 nrs=0.03625}

@@ -4,7 +4,9 @@ Design review
 The plan was read against the specification by reviewers who had no part in it, each looking for
 one kind of fault. Every finding below has a failing case that was worked through by hand or with a
 small ngspice deck, the fix that went into the plan, and the bench or run that now covers it. A
-second reading of the plan added the cases S1 and S2.
+second reading of the plan added the cases S1 and S2. The first converter was then reviewed on its
+netlists, benches and scripts (C1 to C9), and the plan's sections on the model, the test mode and the
+logic were read again (P1 to P7).
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +25,9 @@ second reading of the plan added the cases S1 and S2.
      - Stage-2 top plates open on the rising edge of cycle 0, its gates after them; the reset, the
        Cf reset and stage-1 tracking start on the falling edge. The phase generator keeps 0.3 ns or
        more between steps. Comparator 1 is clocked only in cycles 7 to 10.
-     - adc_dc prints guard_ns, from the stage-2 top-plate gate to the first reset request; own
-       row guard of at least 0.3 ns at every corner.
+     - adc_dc prints guard_ns, from the stage-2 top-plate gate to the first gate that moves the
+       residue (Cf switches, amplifier and Cf reset, stage-1 top-plate and input switches); own row
+       guard of at least 0.3 ns at every corner. The phasegen bench times every step (C6).
    * - R2
      - A stage-1 DAC allowed half its LSB (50 mV) and a comparator at 8 mV sigma together overrun
        the one bit of redundancy. At +345 mV and ss_cold a wrong second bit leaves a -105 mV residue
@@ -49,7 +52,8 @@ second reading of the plan added the cases S1 and S2.
      - major
      - Crossover of 20 MHz at ss_cold and slow-hot (27 MHz at tt), second pole at 2.2 times the
        crossover with the full load, 65 degrees at ff_hot, 60 ns settling target at ss_cold.
-     - amp_step and amp_loop at every corner and at the slow-hot crossing.
+     - amp_step and amp_loop at every corner, and once at the crossings by ``make crossings``
+       (doc/crossings.md), the slow-hot one among them.
    * - R5
      - The CMFB sees a feedback factor of 1. Steering half the first-stage current crosses at about
        100 MHz against a 43 MHz output pole, 23 degrees.
@@ -63,7 +67,8 @@ second reading of the plan added the cases S1 and S2.
      - major
      - 2.0 LSB for everything but quantization: offset 1 mV, gain error 0.7% (open-loop 63 dB over
        +-0.4 V at ff_hot), stage-2 DAC 3 mV. The input 603.1 mV was replaced by 697.6 mV.
-     - adc_dc at every corner; amp_gain at ff_hot as an own row.
+     - adc_dc at every corner; amp_gain at every corner as an own row, and amp_step's gain error
+       as another (C3).
    * - R7
      - A standard-threshold 1/0.15 and 2/0.15 gate measures 437 kOhm at 0.8 V and 2.96 MOhm at
        0.9 V at ss_cold, and every vcm switch, top-plate reset, amplifier short, Cf switch and
@@ -123,3 +128,115 @@ second reading of the plan added the cases S1 and S2.
      - The flow will constrain the switch outputs and decision inputs of sar_ctrl to the bit-cycle
        budget, and the bridge delays will be taken from routed timing at each corner.
      - Not built yet: listed in signoff/pending under flow and logic-delays.
+   * - C1
+     - Every leaf .sch was a six-column grid of devices with a label on every pin, typed out from a
+       device list, so no input pair, load or feedback path could be read in xschem.
+     - major
+     - bias, bootstrap, clkbuf, phasegen, resamp, srlatch, strongarm and tgate are drawn by topology,
+       each size's reason beside its device, and the .sch is the source that make netlists. The
+       arrays cdac1, cdac2, dacsw1 and dacsw2 stay typed out by their generators.
+     - Each drawn netlist was compared device by device and with netgen against the netlist typed
+       out from the same device list, and matched. LVS of the drawn resamp against its schematic in
+       signoff/resamp.toml.
+   * - C2
+     - amp_step put four tgates on each stage-1 top plate where stage 1 has one, and drove the
+       bottom plates from ideal sources. Behind the real stage 1 at ss_cold, one gate a side left
+       0.14 mV of the last residue at the input and a gain error of 1.05%.
+     - major
+     - Stage 1 has four top-plate gates a side. amp_step replays two conversions of opposite sign
+       behind the real stage 1, phase generator and clock buffer, with logic-level controls only.
+       adc_dc orders its inputs across the range.
+     - amp_step at every corner prints memory_mv (own row amp_memory, 0.15 mV) and settle_ns;
+       adc_dc at every corner with the alternating inputs.
+   * - C3
+     - The open-loop gain missed 63 dB at the low-supply crossings: 58.9 dB at ff, 1.62 V, 110 C
+       and 61.7 dB at ss, 1.62 V, 110 C.
+     - major
+     - Wider driver (120/1), longer sinks (176/4) and wider, longer first-stage loads (96/2). At ff,
+       1.62 V, 110 C the row is still 0.6 dB short (doc/notes/resamp-gain-crossings.md).
+     - amp_gain at every corner (own row, 63 dB); amp_step prints gain_error_pct against the 0.7%
+       budget (own row amp_gain_error); both at the crossings in doc/crossings.md.
+   * - C4
+     - With the input alternating between 0.4 and 1.2 V at ff_hot, the boost capacitor's bottom
+       plate dipped to -0.32 V and M5 saw 2.30 V gate to source.
+     - minor
+     - M2 now lets go of the bottom plate only once the cascode node has followed the gate up, and the
+       cascode is lvt. The bottom plate dips to -0.05 V; edge overshoot still takes the largest device
+       voltage to 2.05 V at ff_hot (doc/notes/bootstrap-release.md).
+     - boot_ron prints vmax_v over track and hold at every corner; own row boot_stress, 1.98 V.
+   * - C5
+     - A NaN in a record was dropped by max() and masked errors; amp_gain never checked its sweep; the
+       adc_codes tests passed a falling-edge read, half the latency and a late read;
+       tb_sequence passed moved clip limits.
+     - major
+     - Every script rejects non-finite values; amp_gain needs each output 0.4 V either side of vcm;
+       the adc_codes record holds each code only while dvalid is high and each input only near its
+       sample time; tb_sequence plays B1 = 15 with D2 = 95 and 96 and B1 = 0 with D2 = 31 and 32.
+     - pytest (tests/) and make logic-sequence; both moved clip limits were run against the bench
+       once and each failed it.
+   * - C6
+     - No bench measured the phase generator's steps; its comment said 0.3 to 1 ns where ss_cold
+       gave 1.24 ns, and with real loads amplification started before reset ended at ff_hot.
+     - minor
+     - Sized drivers for the amplifier phases, long-NMOS delay steps and equal stage-2 paths
+       (doc/notes/phasegen-steps.md).
+     - phasegen bench at every corner with the real stages as load; own rows phase_step (0.3 ns) and
+       phase_step_max (1 ns).
+   * - C7
+     - boot_ron, dac1_settle and dac2_settle reached their operating point only through the
+       transient fallback; logic_cosim ran nowhere.
+     - minor
+     - Floating top plates get 1 GOhm to vcm and the open bottom plates a defined start, as each
+       deck says; logic_cosim counts its figures against the frame table.
+     - The three decks at every corner; own row logic_cosim.
+   * - C8
+     - cmp_offset set the comparator plates with an ideal switch.
+     - minor
+     - The plates are set through the stage-2 top-plate tgates from a 50 ohm source.
+     - cmp_offset, 30 samples at tt.
+   * - C9
+     - The vrefp PMOS and the vcm gate conducted together for 0.14 to 0.23 ns on every move from vcm,
+       6 to 14 fC into vcm on each MSB move.
+     - minor
+     - Each reference gate opens only after both vcm gates are off (doc/notes/dacsw-break-before-make.md).
+     - dac1_settle and dac2_settle print break_ns at every corner; own rows dac1_break and
+       dac2_break of at least 0.05 ns.
+   * - P1
+     - One input reads the raw-code step only to a whole code, 1.6% against a 0.7% budget.
+     - major
+     - Step the input across one stage-2 code in 8 or more steps at each forced code.
+     - Not built yet: adc_gain is listed in signoff/pending under test-mode.
+   * - P2
+     - dac1_settle and dac2_settle take their request from a bench edge and read the error at a
+       fixed time, so a longer routed delay does not show.
+     - major
+     - Request at the routed delay through the drivers, error read at the strobe.
+     - Not built yet: listed in signoff/pending under logic-delays.
+   * - P3
+     - A model of gain, settling, offset and noise alone can miss the 1 LSB agreement, because the
+       transistors show input-dependent error beyond the gain error.
+     - major
+     - Split the transistors' error into its stages first and give every term over 0.2 LSB a
+       parameter.
+     - Not built yet: listed in signoff/pending under model.
+   * - P4
+     - Model parameters at nominal can use the whole 1 LSB of agreement at ss_cold.
+     - minor
+     - Parameters at the corner, without mismatch.
+     - Not built yet: listed in signoff/pending under model.
+   * - P5
+     - The flow gives slow and fast timing only, so the typical bridge delay has no source.
+     - minor
+     - Typical from OpenSTA on the routed netlist with the typical Liberty.
+     - Not built yet: listed in signoff/pending under flow and logic-delays.
+   * - P6
+     - A trial route gives 1.6 to 1.7 ns from the rising edge to the switch outputs at the slow
+       corner against the 0.6 ns that the converter runs assume, so each DAC has about 2.4 ns.
+     - major
+     - Logic budget 2.0 ns at the slow corner, the comparator strobe delayed so each DAC keeps 3.5 ns.
+     - Not built yet: listed in signoff/pending under flow and logic-delays.
+   * - P7
+     - The trial route's own estimate of the logic's power is 0.36 mW against a 0.3 mW row.
+     - minor
+     - 1.1 mW for the transistors and 0.5 mW for the logic, the sum held to 1.6 mW.
+     - Not built yet: listed in signoff/pending under logic-power.

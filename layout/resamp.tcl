@@ -19,8 +19,8 @@ set devices {
     M10  nfet_01v8      176   4     16  {outp ibias vss}
     RZ1  res_high_po    1.41  8     1   {zn gn}
     RZ2  res_high_po    1.41  8     1   {zp gp}
-    CC1  cap_mim_m3_1   12.2  12.2  1   {zn outn}
-    CC2  cap_mim_m3_1   12.2  12.2  1   {zp outp}
+    CC1  cap_mim_m3_1   11.4  11.4  1   {zn outn}
+    CC2  cap_mim_m3_1   11.4  11.4  1   {zp outp}
     MC1  nfet_01v8_lvt  8     0.5   2   {cmfb sense cs1}
     MC2  nfet_01v8_lvt  8     0.5   2   {cmo vcm cs2}
     RC1  res_high_po    0.35  13    1   {cs1 cs2}
