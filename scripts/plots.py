@@ -26,7 +26,7 @@ def dc_errors(spec, out):
     axis.set_ylabel("code error (LSB)")
     axis.set_ylim(-3.5, 3.5)
     axis.legend(fontsize=8)
-    axis.set_title("adc_dc, schematic", fontsize=9)
+    axis.set_title("adc_dc, amplifier extracted", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "adc_dc_error.png")
 
@@ -34,7 +34,7 @@ def dc_errors(spec, out):
 def settling(spec, out):
     figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
     for corner in CORNERS:
-        time, phase, output = amp_settle.load(spec / "amp_step" / corner / "amp_step.dat")
+        time, phase, output, _ = amp_settle.load(spec / "amp_step" / corner / "amp_step.dat")
         start, end = amp_settle.windows(time, phase)[0]
         final = float(np.interp(end - amp_settle.EDGE, time, output))
         span = (time >= start) & (time <= start + 100e-9)
@@ -45,7 +45,7 @@ def settling(spec, out):
     axis.set_xlabel("time from start of amplification (ns)")
     axis.set_ylabel("relative error")
     axis.legend(fontsize=8)
-    axis.set_title("amp_step, full-scale residue, schematic", fontsize=9)
+    axis.set_title("amp_step, full-scale residue, amplifier extracted", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "amp_settling.png")
 

@@ -61,7 +61,9 @@ def report(results):
              "Each block's shortest benches run once, outside CI, at the crossings of the supply, temperature",
              "and passive ranges, by `make crossings` (tools/crossings.py). The lines below are what each bench",
              "and the sign-off command printed, unedited, including its verdict on each row at that crossing;",
-             "exit 1 follows a missed row or a run that gave no value.",
+             "exit 1 follows a missed row or a run that gave no value. resamp is simulated from its",
+             "extracted layout and every other cell from its schematic, which is why the sign-off command calls",
+             "each verdict one on the schematic.",
              "The configuration is the converter's own with six more corners:", "",
              "| Crossing | Devices | Supply | Temperature | R and C | What it crosses |",
              "|---|---|---|---|---|---|"]

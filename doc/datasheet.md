@@ -2,8 +2,9 @@
 
 kobsar converts a 1.6 Vpp differential input around 0.8 V into a 10-bit offset-binary code at
 5 MS/s from a 100 MHz clock. A code leaves the converter one conversion after its sample was taken.
-The table of results, with the run and the source of each figure, is in the README. Every figure
-there and on this page comes from the transistor schematics; no part is drawn yet.
+The table of results, with the run and the source of each figure, is in the README. The residue
+amplifier is drawn, and every bench that holds it simulates its extracted layout (capacitance
+only); every other cell is simulated from its schematic with estimated wire loads.
 
 ## Ports
 
@@ -40,13 +41,24 @@ second-stage code.
 - The logic runs as RTL in d_cosim. Its clock-to-output is taken as 0.45 ns at tt, 0.6 ns at the
   low supply and 0.3 ns at the high supply, not yet from routed timing, and its own power is not
   in the power figure.
-- The inter-stage gain from the test mode is not measured yet.
+- The inter-stage gain from the test mode is not measured yet. On the extracted amplifier the
+  residue comes out 2.3% (tt) to 2.6% (ff_hot) short of eight times the sampled residue, against
+  0.5% on the schematic (doc/notes/resamp-extraction.md).
 
 ## Curves
 
-![Code error of the eight DC inputs at each corner, adc_dc on the schematic](adc_dc_error.png)
+![Code error of the eight DC inputs at each corner, adc_dc with the amplifier extracted](adc_dc_error.png)
 
-![Settling of a full-scale residue step at each corner, amp_step on the schematic](amp_settling.png)
+![Settling of a full-scale residue step at each corner, amp_step with the amplifier extracted](amp_settling.png)
 
 Both plots are made by `make plots` (scripts/plots.py) from the run folders of the CI run named in
 the README.
+
+## Layout of the residue amplifier
+
+![Residue amplifier, drawn by layout/resamp.tcl](resamp_layout.png)
+
+The cell is 21866 um2 with 1679 fF of extracted wiring capacitance. The input pair and its replicas
+are one common-centroid group in two cross-coupled rows, the loads and the common-mode control
+devices are interdigitated, and the output stage, the Miller, Cf and sense capacitors are mirrored
+about the vertical axis.

@@ -30,3 +30,10 @@ above the corner of the sense divider, and gn and gp carry about 160 fF of wirin
 capacitors across the sense resistors grew from 5 by 5 um to 6 by 6 um (76 fF), and the margin at
 ff_hot went from 54.8 to 60.1 degrees. A longer degeneration resistor (16 kOhm) gave only 55.6
 degrees.
+
+## Crossover
+
+On the extraction the differential crossover fell to 18.8 MHz at ss, 1.62 V, 110 C and 19.0 MHz with
+fast devices against high R and C, under the 20 MHz that keeps 0.1% settling inside 60 ns. The Miller
+capacitors went from 12.2 to 11.4 um a side (about 0.27 pF), which gives 20.4 and 20.7 MHz there and
+costs 4 degrees of differential and 3 of common-mode margin at ff_hot (59.3 and 57.4 degrees).
