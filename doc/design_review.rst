@@ -68,7 +68,8 @@ logic were read again (P1 to P7).
      - 2.0 LSB for everything but quantization: offset 1 mV, gain error 0.7% (open-loop 63 dB over
        +-0.4 V at ff_hot), stage-2 DAC 3 mV. The input 603.1 mV was replaced by 697.6 mV.
      - adc_dc at every corner; amp_gain at every corner as an own row, and amp_step's gain error
-       as another (C3).
+       as another (C3). 63 dB does not by itself hold the gain error to 0.7%: on the schematic it
+       is 0.5 to 0.7%, on the extracted amplifier 2.3 to 2.6%, which stays listed as unmet.
    * - R7
      - A standard-threshold 1/0.15 and 2/0.15 gate measures 437 kOhm at 0.8 V and 2.96 MOhm at
        0.9 V at ss_cold, and every vcm switch, top-plate reset, amplifier short, Cf switch and

@@ -67,11 +67,15 @@ Two commands do everything on a fresh machine with the tools below:
 
 ```
 make sim     # builds the cells and the logic, then converts the eight DC inputs at tt
-make test    # builds, runs the unit tests and the logic tests, then signoff run, whole
+make test    # builds, runs the unit tests and the logic tests, then signoff run on both configurations
 ```
 
-`make test` is what CI runs (`.ci/run`). The project needs these tools, which come with the
-machine: ngspice 45 with d_cosim, xschem with the SKY130 PDK in $PDK_ROOT, Icarus Verilog, Python
+`make test` is what CI runs (`.ci/run`). Runs too long for CI are make targets whose output is
+kept: `make crossings` runs each block's shortest benches at six crossings of supply, temperature
+and passives and writes doc/crossings.md, and `make mismatch` converts the eight inputs over ten
+fixed-seed mismatch samples at tt (build/mismatch/adc_dc.txt). `make plots` draws the datasheet's
+curves from the last sign-off run (it needs matplotlib). The project needs these tools, which come with the
+machine: ngspice 45 with d_cosim, xschem with the SKY130 PDK in $PDK_ROOT, Magic, Netgen, KLayout, Icarus Verilog, Python
 3 with numpy and pytest, and `signoff`, the project's sign-off command. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is
 on the pending list.
@@ -85,8 +89,9 @@ on the pending list.
 | rtl/ | sar_ctrl, its d_cosim wrapper and its Icarus tests |
 | benches/ | ngspice decks, one a bench |
 | scripts/ | measurement scripts run after a deck, with tests in tests/ |
-| tools/ | generators of schematics and regular netlists |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | Magic script of the drawn residue amplifier; make writes build/layout/resamp.gds |
+| tools/ | generators of schematics and regular netlists, and the crossing and mismatch runs |
+| signoff/ | the sign-off configurations (kobsar, and resamp for the drawn amplifier), the locked limits and the pending list |
 | doc/ | the design review and design notes |
 
 Leaf cells are drawn in xschem, with each size's reason written beside its device. The regular
