@@ -22,44 +22,59 @@ first-stage array as its input capacitor. The two stages work on successive samp
 
 ## Results
 
-All figures come from one whole `signoff run signoff/kobsar.toml` on a clean clone (the CI run
-of 2026-12-23), simulated on the transistor schematics with junction areas and estimated wire loads.
-Nothing is drawn or extracted yet, so no figure comes from a layout. Mismatch rows use 30
-fixed-seed samples at tt; the other rows run at tt, ss_cold (ss, 1.62 V, -40 C, high R and C) and
-ff_hot (ff, 1.98 V, 110 C, low R and C).
+All figures below come from one whole `make test` on a clean clone (the CI run of 2026-12-24,
+`signoff run` on signoff/resamp.toml and signoff/kobsar.toml), except the crossings and the
+mismatch run, which are make targets outside CI. The residue amplifier is drawn
+(layout/resamp.tcl), and every bench that holds it simulates its extracted layout (capacitance
+only); every other cell is simulated from its schematic with junction areas and estimated wire
+loads. The sign-off command calls these verdicts "on the schematic", because it gives an extracted
+verdict only when every cell of a bench is drawn. Mismatch rows use 30 fixed-seed samples at tt; the
+other rows run at tt, ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 110 C, low
+R and C).
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| DC error, eight inputs near first-stage transitions | 3 LSB | 1.29 | 0.95 | 1.29 | schematic |
-| Power at 5 MS/s, transistors (logic not included) | 1.6 mW (1.3 own) | 0.78 | | | schematic |
-| Input-referred offset, mean -3 sigma / +3 sigma | +-10 LSB | -4.5 / 4.0 | | | schematic, 30 samples |
-| Full-scale residue settling to 0.1% | 80 ns | 26.5 | 36.4 | 28.0 | schematic |
-| Differential loop phase margin | 55 deg | 68.5 | 69.6 | 65.4 | schematic |
-| Differential loop crossover | 20 MHz min | 28.9 | 23.3 | 33.9 | schematic |
-| Common-mode loop phase margin | 55 deg | 70.5 | 75.3 | 63.8 | schematic |
-| Common-mode loop crossover | 25 MHz | 14.7 | 11.7 | 18.5 | schematic |
-| Amplifier open-loop gain over +-0.4 V | 63 dB min | | | 63.7 | schematic |
+| DC error, eight inputs near first-stage transitions | 3 LSB | 0.72 | 0.52 | 0.72 | amplifier extracted |
+| Same, 10 mismatch samples at tt (`make mismatch`), worst | 3 LSB | 2.80 | | | amplifier extracted |
+| Power at 5 MS/s, transistors (logic not included) | 1.6 mW (1.3 own) | 0.83 | | | amplifier extracted |
+| Input-referred offset, mean -3 sigma / +3 sigma | +-10 LSB | -4.9 / 5.0 | | | amplifier extracted, 30 samples |
+| Full-scale residue settling to 0.1% | 80 ns | 48.6 | 39.1 | 41.6 | amplifier extracted |
+| Differential loop phase margin | 55 deg | 63.5 | 67.7 | 59.3 | amplifier extracted |
+| Differential loop crossover | 20 MHz min | 26.2 | 22.0 | 29.6 | amplifier extracted |
+| Common-mode loop phase margin | 55 deg | 66.1 | 71.9 | 57.4 | amplifier extracted |
+| Common-mode loop crossover | 25 MHz | 11.6 | 9.8 | 13.2 | amplifier extracted |
+| Amplifier open-loop gain over +-0.4 V | 63 dB min | 68.2 | 67.8 | 65.9 | amplifier extracted |
+| Amplifier gain error behind the real stage 1 | 0.7 % | 2.31 (unmet) | 2.09 (unmet) | 2.63 (unmet) | amplifier extracted |
+| Memory of the last residue, at the input | 0.15 mV | 0.032 | 0.014 | 0.011 | amplifier extracted |
 | Bias start-up after the supply reaches 90% | 2 us | 0.045 | 0.085 | 0.045 | schematic |
 | Bias gm at the reference's current density | 154 to 196 uS | 175 | 159 | 193 | schematic |
-| Cycle-0 guard, stage-2 top plate to first reset | 0.3 ns min | 4.71 | 4.59 | 4.76 | schematic |
-| Worst residue 1 mV past a transition | 0.8 V | 0.39 | 0.39 | 0.39 | schematic |
-| Same, 30 mismatch samples (worst) | 0.8 V | 0.45 | | | schematic |
-| Stage-1 DAC error at the strobe | 10 mV | 0.68 | 1.03 | 0.27 | schematic |
-| Same, 30 mismatch samples (worst) | 10 mV | 0.80 | | | schematic |
-| Stage-1 switch bank, 3.5 ns after the request | 10 mV | 1.19 | 0.15 | 0.45 | schematic |
-| Stage-2 switch bank, 3.5 ns after the request | 3 mV | 0.21 | 1.60 | 0.03 | schematic |
+| Cycle-0 guard, stage-2 top plate to the first gate that moves the residue | 0.3 ns min | 5.00 | 5.02 | 5.00 | amplifier extracted |
+| Phase generator, shortest / longest step | 0.3 / 1 ns | 0.53 / 0.61 | 0.69 / 0.82 | 0.43 / 0.49 | amplifier extracted |
+| Worst residue 1 mV past a transition | 0.8 V | 0.38 | 0.38 | 0.38 | amplifier extracted |
+| Same, 30 mismatch samples (worst) | 0.8 V | 0.42 | | | amplifier extracted |
+| Stage-1 DAC error at the strobe | 10 mV | 1.09 | 1.78 | 0.46 | amplifier extracted |
+| Same, 30 mismatch samples (worst) | 10 mV | 1.35 | | | amplifier extracted |
+| Stage-1 switch bank, 3.5 ns after the request | 10 mV | 2.46 | 0.41 | 0.98 | schematic |
+| Stage-2 switch bank, 3.5 ns after the request | 3 mV | 0.51 | 2.73 | 0.09 | schematic |
+| Break before make, stage 1 / stage 2 | 0.05 ns min | 0.22 / 0.16 | 0.34 / 0.24 | 0.16 / 0.12 | schematic |
 | lvt transmission gate at 0.8 V | 10 kohm | | 5.9 | | schematic |
-| Bootstrapped switches, worst over 0.4 to 1.2 V | 300 ohm | 161 | 183 | 163 | schematic |
+| Bootstrapped switches, worst over 0.4 to 1.2 V | 300 ohm | 170 | 193 | 170 | schematic |
+| Bootstrap, largest voltage across a device | 1.98 V | 1.86 | 1.90 | 2.05 (unmet) | schematic |
 | Comparator decision, 1 mV input | 3 ns | 0.76 | 1.27 | 0.56 | schematic |
-| Comparator offset sigma | 6 mV | 4.38 | | | schematic, 30 samples |
-| Unknown logic outputs after reset | 0 | 0 | | | RTL in Icarus |
+| Comparator offset sigma | 6 mV | 4.16 | | | schematic, 30 samples |
+| Unknown logic outputs after reset; d_cosim figures off the frame table | 0; 0 | 0; 0 | | | RTL |
 | SNDR near Nyquist, model | 56 dB | not built | | | |
 | Model against transistors | 1 LSB | not built | | | |
 | Logic bench around the model, routed slack and violations | 0, 0 ns, 0 | not built | | | |
 | Inter-stage gain from the test mode | | not built | | | |
 
-The rows still open are listed, with their reasons, in signoff/pending. The datasheet
-(doc/datasheet.md) has the ports, the timing and the main curves.
+The drawn amplifier is 21747 um2 with 1675 fF of extracted wiring; its DRC (KLayout and Magic)
+and LVS are clean, and both of its planted faults (one-sided common-mode sensing, caught by the
+settling row; crossed pair drains in the layout, caught by LVS) were caught. The crossings, each
+block's shortest benches at six corners that cross supply, temperature and passives, are in
+doc/crossings.md; their misses are listed in signoff/pending. The rows still open, with their
+reasons and best figures, are in signoff/pending. The datasheet (doc/datasheet.md) has the ports,
+the timing and the main curves.
 
 ## Use
 
@@ -74,9 +89,11 @@ make test    # builds, runs the unit tests and the logic tests, then signoff run
 kept: `make crossings` runs each block's shortest benches at six crossings of supply, temperature
 and passives and writes doc/crossings.md, and `make mismatch` converts the eight inputs over ten
 fixed-seed mismatch samples at tt (build/mismatch/adc_dc.txt). `make plots` draws the datasheet's
-curves from the last sign-off run (it needs matplotlib). The project needs these tools, which come with the
-machine: ngspice 45 with d_cosim, xschem with the SKY130 PDK in $PDK_ROOT, Magic, Netgen, KLayout, Icarus Verilog, Python
-3 with numpy and pytest, and `signoff`, the project's sign-off command. Only a last line of
+curves from the last sign-off run (it needs matplotlib).
+
+The project needs these tools, which come with the machine: ngspice 45 with d_cosim, xschem with
+the SKY130 PDK in $PDK_ROOT, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with numpy and
+pytest, and `signoff`, the project's sign-off command. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is
 on the pending list.
 
@@ -101,15 +118,18 @@ generator's input, not its output.
 
 ## Run time
 
-The whole CI run on a clean clone took 8 min 14 s on 8 cores (61 CPU minutes), of which the
-sign-off's spec check took 487 s. The simulation time of each bench, summed over its runs and read
-from the modification times in its run folders, was:
+The whole CI run on a clean clone took 26 min 43 s on 8 cores, of which the spec check of
+signoff/kobsar.toml took 1220 s and its planted fault 206 s. The simulation time of each bench of
+signoff/kobsar.toml, summed over its runs and read from the modification times in its run folders
+(153 CPU minutes in all), was:
 
 | Bench | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|
-| stage1 | 30 | 38.2 | 1.6 |
-| adc_dc | 3 | 11.5 | 3.9 |
-| offset | 30 | 6.3 | 0.3 |
-| stage1_corners | 3 | 3.9 | 1.4 |
-| cmp_offset | 30 | 0.9 | 0.1 |
-| every other bench | 24 | under 1 | |
+| stage1 | 30 | 80.2 | 3.3 |
+| adc_dc | 3 | 24.2 | 8.6 |
+| offset | 30 | 16.4 | 0.6 |
+| phasegen | 3 | 9.2 | 3.4 |
+| stage1_corners | 3 | 8.1 | 2.8 |
+| amp_step | 3 | 7.8 | 3.0 |
+| amp_gain | 3 | 5.4 | 2.1 |
+| every other bench | 48 | under 2 | |

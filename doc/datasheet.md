@@ -58,7 +58,7 @@ the README.
 
 ![Residue amplifier, drawn by layout/resamp.tcl](resamp_layout.png)
 
-The cell is 21866 um2 with 1679 fF of extracted wiring capacitance. The input pair and its replicas
+The cell is 21747 um2 with 1675 fF of extracted wiring capacitance (the CI run named in the README). The input pair and its replicas
 are one common-centroid group in two cross-coupled rows, the loads and the common-mode control
 devices are interdigitated, and the output stage, the Miller, Cf and sense capacitors are mirrored
 about the vertical axis.
