@@ -42,7 +42,7 @@ second-stage code.
   low supply and 0.3 ns at the high supply, not yet from routed timing, and its own power is not
   in the power figure.
 - The inter-stage gain from the test mode is not measured yet. On the extracted amplifier the
-  residue comes out 2.3% (tt) to 2.6% (ff_hot) short of eight times the sampled residue, against
+  residue comes out 2.1% (ss_cold) to 2.6% (ff_hot) short of eight times the sampled residue, against
   0.5% on the schematic (doc/notes/resamp-extraction.md).
 
 ## Curves
