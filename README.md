@@ -70,7 +70,9 @@ R and C).
 
 The drawn amplifier is 21747 um2 with 1675 fF of extracted wiring; its DRC (KLayout and Magic)
 and LVS are clean, and both of its planted faults (one-sided common-mode sensing, caught by the
-settling row; crossed pair drains in the layout, caught by LVS) were caught. The crossings, each
+settling row; crossed pair drains in the layout, caught by LVS) were caught. `make mismatch` (run on
+2026-12-24 on the same commit's circuit) gave 1.20, 2.72, 0.84, 1.96, 2.80, 2.29, 2.67, 1.29, 1.29
+and 1.72 LSB over its ten samples; none failed. The crossings, each
 block's shortest benches at six corners that cross supply, temperature and passives, are in
 doc/crossings.md; their misses are listed in signoff/pending. The rows still open, with their
 reasons and best figures, are in signoff/pending. The datasheet (doc/datasheet.md) has the ports,
