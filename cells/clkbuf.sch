@@ -38,6 +38,17 @@ T {drives the tail and reset
 gates, 100 ps edges} 1130 1140 0 0 0.2 0.2 {}
 T {local} 775 1119 0 0 0.2 0.2 {}
 T {to stage-2 comparator} 1255 1119 0 0 0.2 0.2 {}
+T {STROBE DELAY, BOTH COMPARATOR CLOCKS START THIS LATE AFTER THE FALLING EDGE} 40 -720 0 0 0.3 0.3 {}
+T {0.4 um channels, 0.4 ns at ss_cold: the strobe
+comes 5.9 ns after the rising edge, so the DAC
+keeps 3.5 ns after 2.0 ns of logic and 0.3 ns
+of drivers} 160 -400 0 0 0.2 0.2 {}
+T {NOR of the clock and its delayed copy,
+low from the rising edge so the reset
+is not delayed. Series PMOS twice as wide} 520 -380 0 0 0.2 0.2 {}
+T {drives the four
+clock gates of
+both enables} 860 -400 0 0 0.2 0.2 {}
 N 40 -240 440 -240 {lab=vdd}
 N 40 140 440 140 {lab=vss}
 N 40 0 160 0 {lab=clk}
@@ -158,10 +169,10 @@ C {sky130_fd_pr/pfet_01v8.sym} 420 -60 0 0 {name=M4 L=0.15 W=4 nf=1 mult=1 model
 C {sky130_fd_pr/nfet_01v8.sym} 180 580 0 0 {name=M5 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
 C {sky130_fd_pr/pfet_01v8.sym} 180 460 0 0 {name=M6 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
 C {sky130_fd_pr/nfet_01v8.sym} 620 580 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}
-C {lab_pin.sym} 600 580 0 0 {name=l5 lab=clko}
+C {lab_pin.sym} 600 580 0 0 {name=l5 lab=clkd}
 C {sky130_fd_pr/nfet_01v8.sym} 460 580 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}
 C {sky130_fd_pr/pfet_01v8.sym} 460 460 0 0 {name=M9 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
-C {lab_pin.sym} 440 460 0 0 {name=l6 lab=clko}
+C {lab_pin.sym} 440 460 0 0 {name=l6 lab=clkd}
 C {lab_pin.sym} 570 460 0 1 {name=l7 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 460 360 0 0 {name=M10 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
 C {sky130_fd_pr/nfet_01v8.sym} 860 580 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}
@@ -171,10 +182,10 @@ C {sky130_fd_pr/pfet_01v8.sym} 1100 460 0 0 {name=M14 L=0.15 W=4 nf=1 mult=1 mod
 C {sky130_fd_pr/nfet_01v8.sym} 180 1100 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
 C {sky130_fd_pr/pfet_01v8.sym} 180 980 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
 C {sky130_fd_pr/nfet_01v8.sym} 620 1100 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}
-C {lab_pin.sym} 600 1100 0 0 {name=l8 lab=clko}
+C {lab_pin.sym} 600 1100 0 0 {name=l8 lab=clkd}
 C {sky130_fd_pr/nfet_01v8.sym} 460 1100 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}
 C {sky130_fd_pr/pfet_01v8.sym} 460 980 0 0 {name=M19 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
-C {lab_pin.sym} 440 980 0 0 {name=l9 lab=clko}
+C {lab_pin.sym} 440 980 0 0 {name=l9 lab=clkd}
 C {lab_pin.sym} 570 980 0 1 {name=l10 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 460 880 0 0 {name=M20 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
 C {sky130_fd_pr/nfet_01v8.sym} 860 1100 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}
@@ -202,3 +213,57 @@ C {lab_wire.sym} 300 1040 0 1 {name=l22 lab=e2b}
 C {lab_wire.sym} 480 930 0 1 {name=l23 lab=g2s}
 C {lab_wire.sym} 560 1040 0 1 {name=l24 lab=g2}
 C {lab_wire.sym} 960 1040 0 1 {name=l25 lab=g2b}
+C {sky130_fd_pr/pfet_01v8.sym} 180 -560 0 0 {name=M25 L=0.4 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
+C {sky130_fd_pr/nfet_01v8.sym} 180 -440 0 0 {name=M26 L=0.4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
+N 160 -560 160 -440 {lab=clko}
+N 200 -530 200 -470 {lab=dly1}
+C {lab_pin.sym} 200 -590 0 0 {name=ld1 lab=vdd}
+C {lab_pin.sym} 200 -560 0 0 {name=ld2 lab=vdd}
+C {lab_pin.sym} 200 -410 0 0 {name=ld3 lab=vss}
+C {lab_pin.sym} 200 -440 0 0 {name=ld4 lab=vss}
+C {lab_pin.sym} 160 -500 0 0 {name=ld5 lab=clko}
+C {lab_pin.sym} 200 -500 0 0 {name=ld6 lab=dly1}
+C {sky130_fd_pr/pfet_01v8.sym} 340 -560 0 0 {name=M27 L=0.4 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452}
+C {sky130_fd_pr/nfet_01v8.sym} 340 -440 0 0 {name=M28 L=0.4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
+N 320 -560 320 -440 {lab=dly1}
+N 360 -530 360 -470 {lab=clkdel}
+C {lab_pin.sym} 360 -590 0 0 {name=ld7 lab=vdd}
+C {lab_pin.sym} 360 -560 0 0 {name=ld8 lab=vdd}
+C {lab_pin.sym} 360 -410 0 0 {name=ld9 lab=vss}
+C {lab_pin.sym} 360 -440 0 0 {name=ld10 lab=vss}
+C {lab_pin.sym} 320 -500 0 0 {name=ld11 lab=dly1}
+C {lab_pin.sym} 360 -500 0 0 {name=ld12 lab=clkdel}
+C {sky130_fd_pr/pfet_01v8.sym} 580 -600 0 0 {name=M29 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
+C {sky130_fd_pr/pfet_01v8.sym} 580 -520 0 0 {name=M30 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
+C {sky130_fd_pr/nfet_01v8.sym} 580 -420 0 0 {name=M31 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -420 0 0 {name=M32 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58}
+N 600 -570 600 -550 {lab=wins}
+N 600 -490 600 -450 {lab=win}
+N 600 -470 720 -470 {lab=win}
+N 720 -470 720 -450 {lab=win}
+C {lab_pin.sym} 600 -630 0 0 {name=ld13 lab=vdd}
+C {lab_pin.sym} 600 -600 0 0 {name=ld14 lab=vdd}
+C {lab_pin.sym} 600 -520 0 0 {name=ld15 lab=vdd}
+C {lab_pin.sym} 560 -600 0 0 {name=ld16 lab=clko}
+C {lab_pin.sym} 560 -520 0 0 {name=ld17 lab=clkdel}
+C {lab_pin.sym} 560 -420 0 0 {name=ld18 lab=clko}
+C {lab_pin.sym} 680 -420 0 0 {name=ld19 lab=clkdel}
+C {lab_pin.sym} 600 -390 0 0 {name=ld20 lab=vss}
+C {lab_pin.sym} 600 -420 0 0 {name=ld21 lab=vss}
+C {lab_pin.sym} 720 -390 0 0 {name=ld22 lab=vss}
+C {lab_pin.sym} 720 -420 0 0 {name=ld23 lab=vss}
+C {lab_pin.sym} 600 -550 0 0 {name=ld24 lab=wins}
+C {lab_pin.sym} 720 -470 0 0 {name=ld25 lab=win}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -560 0 0 {name=M33 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {sky130_fd_pr/nfet_01v8.sym} 880 -440 0 0 {name=M34 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
+N 860 -560 860 -440 {lab=win}
+N 900 -530 900 -470 {lab=clkd}
+C {lab_pin.sym} 900 -590 0 0 {name=ld26 lab=vdd}
+C {lab_pin.sym} 900 -560 0 0 {name=ld27 lab=vdd}
+C {lab_pin.sym} 900 -410 0 0 {name=ld28 lab=vss}
+C {lab_pin.sym} 900 -440 0 0 {name=ld29 lab=vss}
+C {lab_pin.sym} 860 -500 0 0 {name=ld30 lab=win}
+C {lab_pin.sym} 900 -500 0 0 {name=ld31 lab=clkd}
+C {capa.sym} 980 -500 0 0 {name=Cw7 m=1 value=4f}
+C {lab_pin.sym} 980 -530 0 0 {name=ld50 lab=clkd}
+C {lab_pin.sym} 980 -470 0 0 {name=ld51 lab=vss}
