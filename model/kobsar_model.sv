@@ -40,6 +40,7 @@ module kobsar_analog (
   real c2_ff [6] = '{5.0, 10.0, 20.0, 40.0, 80.0, 160.0};
   real c2_total_ff = 320.0;
   real c2_parasitic_ff = 0.0;
+  real dac2_scale = 1.0;                     // stage-2 DAC as the comparator sees it at its strobe
 
   int noise = 0;
   int seed = 1;
@@ -77,6 +78,7 @@ module kobsar_analog (
     for (int k = 0; k < 6; k++) read_real($sformatf("c2_%0d_ff", k), c2_ff[k]);
     read_real("c2_total_ff", c2_total_ff);
     read_real("c2_parasitic_ff", c2_parasitic_ff);
+    read_real("dac2_scale", dac2_scale);
     read_int("noise", noise);
     read_int("seed", seed);
     if (noise != 0 && noise != 1) $fatal(1, "model: +noise=%0d, expected 0 or 1", noise);
@@ -85,9 +87,9 @@ module kobsar_analog (
   task automatic report;
     $display("model parameters: gain %g, tau_ns %g, amp_offset_mv %g, amp_noise_mv %g, cmp1_offset_mv %g, cmp1_noise_mv %g, cmp2_offset_mv %g, cmp2_noise_mv %g, ktc1_uv %g, ktc2_uv %g",
              gain, tau_ns, amp_offset_mv, amp_noise_mv, cmp1_offset_mv, cmp1_noise_mv, cmp2_offset_mv, cmp2_noise_mv, ktc1_uv, ktc2_uv);
-    $display("model capacitors: c1 %g %g %g %g of %g fF, parasitic %g fF; c2 %g %g %g %g %g %g of %g fF, parasitic %g fF; noise %0d, seed %0d",
+    $display("model capacitors: c1 %g %g %g %g of %g fF, parasitic %g fF; c2 %g %g %g %g %g %g of %g fF, parasitic %g fF, scale %g; noise %0d, seed %0d",
              c1_ff[3], c1_ff[2], c1_ff[1], c1_ff[0], c1_total_ff, c1_parasitic_ff,
-             c2_ff[5], c2_ff[4], c2_ff[3], c2_ff[2], c2_ff[1], c2_ff[0], c2_total_ff, c2_parasitic_ff, noise, seed);
+             c2_ff[5], c2_ff[4], c2_ff[3], c2_ff[2], c2_ff[1], c2_ff[0], c2_total_ff, c2_parasitic_ff, dac2_scale, noise, seed);
   endtask
 
   // EQUATIONS
@@ -166,7 +168,7 @@ module kobsar_analog (
 
   always @(negedge clk)
     if (cmp2 === 1'b1) begin
-      v_res2 = vs2 - dac2();
+      v_res2 = vs2 - dac2_scale * dac2();
       dec2 <= v_res2 * attenuation(c2_total_ff, c2_parasitic_ff)
               + cmp2_offset_mv * 1.0e-3 + gaussian(cmp2_noise_mv * 1.0e-3) > 0.0;
     end

@@ -1,0 +1,121 @@
+import math
+
+import numpy as np
+import pytest
+
+from scripts import model_bench
+from tests.test_amp_settle import record
+
+CAPS = """c1_vb13 = 500
+c1_vb12 = 250
+c1_vb11 = 125
+c1_vb10 = 62.5
+c1_vb1d = 62.5
+c1_vt1 = 1030
+c2_vb25 = 160
+c2_vb24 = 80
+c2_vb23 = 40
+c2_vb22 = 20
+c2_vb21 = 10
+c2_vb20 = 5
+c2_vb2d = 5
+c2_vt2 = 332
+"""
+
+
+class Done:
+    def wait(self):
+        return 0
+
+
+def logs(msb_error="7.2", offset="-0.25"):
+    return {
+        "array_caps": CAPS,
+        "amp_noise": "amp_noise_mv = 0.8\n",
+        "cmp_offset": f"offset_mv = {offset}\n",
+        "cmp_noise": "t_int_ns = 0.16\nnoise_mv = 0.44\n",
+        "dac2_decision": f"up_mv = -7\ndown_mv = 7\nmsb_error_mv = {msb_error}\n",
+    }
+
+
+def known(tmp_path, monkeypatch, positive=0.78, negative=-0.76, tau=4e-9):
+    np.savetxt(tmp_path / "amp_step.dat",
+               record([(50e-9, 400e-9, positive, tau), (450e-9, 800e-9, negative, tau)]))
+    (tmp_path / "amp_step.log").write_text("")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    return tmp_path
+
+
+def test_block_figures_give_known_parameters(tmp_path, monkeypatch):
+    folder = known(tmp_path, monkeypatch)
+    values = model_bench.parameters(folder, Done(), logs())
+    # 8 x (0.78 + 0.76) / (2 x 0.8) and the mean of the two finals
+    assert values["gain"] == pytest.approx(7.7, abs=1e-4)
+    assert values["amp_offset_mv"] == pytest.approx(10, abs=0.01)
+    # a 4 ns pole settles to 0.1% in 4 ln(1000) ns, so the fit gives 4 ns back
+    assert values["tau_ns"] == pytest.approx(4, abs=0.02)
+    assert values["dac2_scale"] == pytest.approx(1 - 7.2e-3 / 0.4)
+    assert values["cmp1_offset_mv"] == values["cmp2_offset_mv"] == -0.25
+    assert values["c1"] == [500, 250, 125, 62.5, 62.5]
+    assert values["c1_parasitic"] == pytest.approx(30 + 2 * 62.5)
+    assert values["c2_parasitic"] == pytest.approx(12)
+    kt = 1.380649e-23 * 300.15
+    assert values["ktc1_uv"] == pytest.approx(math.sqrt(2 * kt / 1030e-15) * 1e6)
+    assert values["ktc2_uv"] == pytest.approx(91.3 * math.sqrt(1000 / 332), rel=0.01)
+
+
+def test_gain_follows_the_step_sizes_in_both_orders(tmp_path, monkeypatch):
+    small = model_bench.parameters(known(tmp_path, monkeypatch, 0.4, -0.4), Done(), logs())
+    assert small["gain"] == pytest.approx(4, abs=1e-4)
+    swapped = model_bench.parameters(known(tmp_path, monkeypatch, 0.76, -0.78), Done(), logs())
+    assert swapped["gain"] == pytest.approx(7.7, abs=1e-4)
+    assert swapped["amp_offset_mv"] == pytest.approx(-10, abs=0.01)
+
+
+def test_a_sign_error_in_the_dac_figure_shows(tmp_path, monkeypatch):
+    values = model_bench.parameters(known(tmp_path, monkeypatch), Done(), logs(msb_error="-7.2"))
+    assert values["dac2_scale"] == pytest.approx(1.018)
+
+
+@pytest.mark.parametrize("text", ["", "msb_error_mv = nan\n", "msb_error_mv = 1\nmsb_error_mv = 2\n", "msb_error_mv = x\n"])
+def test_missing_or_garbled_figures_fail(tmp_path, monkeypatch, text):
+    folder = known(tmp_path, monkeypatch)
+    broken = logs()
+    broken["dac2_decision"] = text
+    with pytest.raises((model_bench.BenchError, ValueError)):
+        model_bench.parameters(folder, Done(), broken)
+
+
+def test_missing_step_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    (tmp_path / "amp_step.log").write_text("")
+    with pytest.raises(OSError):
+        model_bench.parameters(tmp_path, Done(), logs())
+
+
+def test_a_simulator_error_fails_the_run(tmp_path):
+    (tmp_path / "deck.log").write_text("Error: unknown subckt\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.finish(tmp_path, "deck", Done())
+
+
+def test_includes_are_written_in(tmp_path, monkeypatch):
+    (tmp_path / "part.inc").write_text("r1 a b 1k\n")
+    (tmp_path / "deck.sp").write_text("title\n.include part.inc\n.control\nrun\n.endc\n.end\n")
+    monkeypatch.setattr(model_bench, "ROOT", tmp_path)
+    text = model_bench.deck("deck.sp", "/h.spice", "/n.spice", control=".control\nop\n.endc")
+    assert text.splitlines()[:4] == ["title", ".include /h.spice", ".include /n.spice", "r1 a b 1k"]
+    assert "op" in text and "run" not in text
+
+
+def test_ideal_model_transitions(tmp_path):
+    # The ideal code is floor(vin / LSB + 512): 0.7 mV lies 0.448 LSB above the transition at 0 V.
+    values = {name: 0.0 for name in model_bench.MODEL_FIGURES}
+    values.update(gain=8.0, dac2_scale=1.0, c1=[500, 250, 125, 62.5, 62.5], c1_parasitic=0.0,
+                  c2=[160, 80, 40, 20, 10, 5, 5], c2_parasitic=0.0)
+    inputs = [0.7e-3, -102.6e-3]
+    codes = model_bench.run_model(tmp_path, "dc", inputs, values, noise=False)
+    assert list(codes) == [512, 446]
+    distances = model_bench.nearest_transitions(tmp_path, inputs, values)
+    assert distances[0] == pytest.approx(0.448, abs=0.01)
+    assert distances[1] == pytest.approx(0.336, abs=0.01)
