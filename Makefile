@@ -46,13 +46,19 @@ pytest:
 	python3 -m pytest -q tests
 
 test: all pytest logic-test
+	@mkdir -p build
 	status=0; \
-	signoff run signoff/resamp.toml || status=1; \
+	signoff run signoff/resamp.toml -j 2 > build/signoff-resamp.log 2>&1 & resamp=$$!; \
 	signoff run signoff/kobsar.toml || status=1; \
+	wait $$resamp || status=1; \
+	echo "== signoff/resamp.toml"; cat build/signoff-resamp.log; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
+SIM_OUT := build/sim
 sim: all
-	signoff sim signoff/kobsar.toml adc_dc --corner tt
+	@echo "adc_dc at tt: the whole converter on eight DC inputs, one ngspice run of about 10 minutes on one core"
+	signoff sim signoff/kobsar.toml adc_dc --corner tt --out $(SIM_OUT) -j 1 > $(SIM_OUT).log 2>&1 || { tail -5 $(SIM_OUT).log; exit 1; }
+	@python3 -m scripts.dc_table $(SIM_OUT)/spec/adc_dc/tt/post.log
 
 # DATASHEET PLOTS, FROM THE LAST SIGNOFF RUN (needs matplotlib)
 plots:

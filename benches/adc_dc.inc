@@ -15,7 +15,9 @@ vinn src_n 0 pwl(0 {0.8-v1/2} 461n {0.8-v1/2} 461.1n {0.8-v2/2} 661n {0.8-v2/2} 
 rinp src_p vinp 50
 rinn src_n vinn 50
 
-.tran 0.1n 1960n
+* The step ceiling of 1 ns leaves the step to the edges; at tt it gave the same codes, power and guard
+* time as the default ceiling of 0.1 ns in three quarters of the time.
+.tran 0.1n 1960n 0 1n
 .control
 save v(vdd_s) v(src_p) v(src_n) v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2)
 + v(dout1) v(dout0) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) v(xdut.top2) v(xdut.amp) v(xdut.rst) v(xdut.top1)

@@ -8,7 +8,8 @@ vinn src_n 0 pwl(0 0.7995 461n 0.7995 461.1n 0.5995)
 rinp src_p vinp 50
 rinn src_n vinn 50
 
-.tran 0.1n 665n
+* The step ceiling of 1 ns leaves the step to the edges (see adc_dc.inc).
+.tran 0.1n 665n 0 1n
 .control
 save v(xdut.resp) v(xdut.resn) v(xdut.xs1.bp3) v(xdut.xs1.bn3) v(xdut.xs1.bp2) v(xdut.xs1.bn2)
 + v(xdut.xs1.bp1) v(xdut.xs1.bn1) v(xdut.xs1.bp0) v(xdut.xs1.bn0)
