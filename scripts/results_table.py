@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Table of every row with its limit, its figure at each corner and its source, from a signoff run."""
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+RESAMP_BENCHES = {"adc_dc", "amp_step", "amp_loop", "amp_gain", "offset", "stage1", "stage1_corners",
+                  "model_sndr", "model_agree", "adc_gain"}
+SOURCES = {
+    "model_sndr": "model, parameters from block runs with the amplifier extracted",
+    "model_agree": "model against the transistors, amplifier extracted",
+    "logic": "RTL in Icarus around the model",
+    "logic_cosim": "RTL in d_cosim",
+    "flow": "routed netlist, OpenSTA",
+    "logic_power": "routed netlist on the standard-cell SPICE",
+}
+
+
+def rows(configuration):
+    """Every [[spec]] row of a configuration and the files it includes, in order."""
+    found = []
+    data = tomllib.loads(Path(configuration).read_text())
+    includes = data.get("include", [])
+    for path in [includes] if isinstance(includes, str) else includes:
+        found += rows(path)
+    return found + data.get("spec", [])
+
+
+def limit(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    text = ", ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def source(row):
+    bench = row["figure"].split(".")[0]
+    if bench in SOURCES:
+        return SOURCES[bench]
+    return "schematic, amplifier extracted" if bench in RESAMP_BENCHES else "schematic"
+
+
+def figures(values):
+    """Row name to {where: worst value}: each corner's value, or the worst of a corner's samples."""
+    table = {}
+    for record in csv.DictReader(open(values)):
+        where = record["where"].split(",")[0].split(" sample")[0]
+        value = float(record["value"])
+        cell = table.setdefault(record["row"], {})
+        cell.setdefault(where, []).append(value)
+    return table
+
+
+def cell(values, row, corner):
+    # Mismatch rows run their samples at the typical corner.
+    if corner not in row.get("corners", ["tt"] if "samples" in row else CORNERS):
+        return "-"
+    if not values:
+        return "not run"
+    if len(values) == 1:
+        return f"{values[0]:.4g}"
+    if "statistic" in row:
+        return f"{min(values):.4g} to {max(values):.4g} ({row['statistic']} of {row['samples']} samples)"
+    worst = min(values) if "min" in row and "max" not in row else max(values, key=abs)
+    return f"{worst:.4g} (worst of {len(values)} samples)"
+
+
+def markdown(configuration, values):
+    found = figures(values)
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Source |", "|---" * (len(CORNERS) + 3) + "|"]
+    for row in rows(configuration):
+        measured = found.get(row["name"], {})
+        corners = [cell(measured.get(corner, []), row, corner) for corner in CORNERS]
+        lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(corners) + f" | {source(row)} |")
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    try:
+        print(markdown(sys.argv[1], sys.argv[2]), end="")
+    except (OSError, ValueError, KeyError, IndexError) as error:
+        sys.exit(f"results_table: {error}")

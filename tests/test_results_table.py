@@ -1,0 +1,58 @@
+from scripts import results_table
+
+LIMITS = """
+[[spec]]
+name = "gain"
+figure = "amp_gain.gain_db"
+min = 63
+unit = "dB"
+
+[[spec]]
+name = "offset"
+figure = "offset.offset_lsb"
+min = -10
+max = 10
+samples = 3
+statistic = "3sigma"
+
+[[spec]]
+name = "residue"
+figure = "stage1.residue_v"
+max = 0.8
+samples = 3
+
+[[spec]]
+name = "power"
+figure = "adc_dc.power_mw"
+max = 1.6
+corners = ["tt"]
+"""
+
+VALUES = """row,where,value,unit,netlist
+gain,tt,68,dB,schematic
+gain,ss_cold,62,dB,schematic
+offset,"tt, 3sigma of 3 samples",-5,LSB,schematic
+offset,"tt, 3sigma of 3 samples",4,LSB,schematic
+residue,tt sample 1,0.3,V,schematic
+residue,tt sample 2,-0.5,V,schematic
+residue,tt sample 3,0.4,V,schematic
+power,tt,0.8,mW,schematic
+"""
+
+
+def table(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    (tmp_path / "values.csv").write_text(VALUES)
+    lines = results_table.markdown(tmp_path / "limits.toml", tmp_path / "values.csv").splitlines()
+    return {line.split(" | ")[0].strip("| "): line.split(" | ")[1:] for line in lines[2:]}
+
+
+def test_rows_limits_and_corners(tmp_path):
+    rows = table(tmp_path)
+    assert rows["gain"][:4] == ["at least 63 dB", "68", "62", "not run"]
+    assert rows["power"][:4] == ["at most 1.6", "0.8", "-", "-"]
+    assert rows["offset"][1] == "-5 to 4 (3sigma of 3 samples)"
+    # the worst sample is the largest in size, whatever its sign
+    assert rows["residue"][1] == "-0.5 (worst of 3 samples)"
+    assert rows["residue"][2] == "-"
+    assert rows["gain"][4] == "schematic, amplifier extracted |"
