@@ -60,9 +60,13 @@ sim: all
 	signoff sim signoff/kobsar.toml adc_dc --corner tt --out $(SIM_OUT) -j 1 > $(SIM_OUT).log 2>&1 || { tail -5 $(SIM_OUT).log; exit 1; }
 	@python3 -m scripts.dc_table $(SIM_OUT)/spec/adc_dc/tt/post.log
 
-# DATASHEET PLOTS, FROM THE LAST SIGNOFF RUN (needs matplotlib)
+# DATASHEET PLOTS AND RESULT TABLES, FROM THE LAST SIGNOFF RUN (plots need matplotlib)
 plots:
 	python3 -m scripts.plots build/signoff/kobsar/spec
+
+.PHONY: results
+results:
+	python3 -m scripts.results_table signoff/kobsar.toml build/signoff/kobsar/spec/values.csv README.md doc/datasheet.md
 
 # RECORDED RUNS OUTSIDE CI
 .PHONY: crossings

@@ -80,8 +80,31 @@ def markdown(configuration, values):
     return "\n".join(lines) + "\n"
 
 
+BEGIN = "<!-- results table, written by scripts/results_table.py -->\n"
+END = "<!-- end of results table -->\n"
+
+
+def write_into(document, text):
+    """Replace the table between the two marker lines of a document."""
+    content = Path(document).read_text()
+    if content.count(BEGIN) != 1 or content.count(END) != 1:
+        raise ValueError(f"{document}: expected one pair of result-table markers")
+    head, rest = content.split(BEGIN)
+    _, tail = rest.split(END)
+    Path(document).write_text(head + BEGIN + text + END + tail)
+
+
+def main():
+    text = markdown(sys.argv[1], sys.argv[2])
+    if len(sys.argv) > 3:
+        for document in sys.argv[3:]:
+            write_into(document, text)
+    else:
+        print(text, end="")
+
+
 if __name__ == "__main__":
     try:
-        print(markdown(sys.argv[1], sys.argv[2]), end="")
+        main()
     except (OSError, ValueError, KeyError, IndexError) as error:
         sys.exit(f"results_table: {error}")

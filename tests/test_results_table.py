@@ -56,3 +56,14 @@ def test_rows_limits_and_corners(tmp_path):
     assert rows["residue"][1] == "-0.5 (worst of 3 samples)"
     assert rows["residue"][2] == "-"
     assert rows["gain"][4] == "schematic, amplifier extracted |"
+
+
+def test_table_goes_between_the_markers(tmp_path):
+    document = tmp_path / "doc.md"
+    document.write_text("intro\n" + results_table.BEGIN + "old\n" + results_table.END + "after\n")
+    results_table.write_into(document, "| new |\n")
+    assert document.read_text() == "intro\n" + results_table.BEGIN + "| new |\n" + results_table.END + "after\n"
+    document.write_text("no markers\n")
+    import pytest
+    with pytest.raises(ValueError):
+        results_table.write_into(document, "| new |\n")
