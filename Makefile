@@ -10,6 +10,7 @@ all: cells logic layout
 include rtl/logic.mk
 -include flow/flow.mk
 -include model/model.mk
+include tools/gain.mk
 
 cells: $(CELLS:%=build/cells/%.spice)
 

@@ -20,12 +20,15 @@ vclk clk_s 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 42n 0 42.1n {vdd})
 rrst rst_s rst_n 50
+
+* A deck that drives the test pins itself sets test_hold=1e12 after the include, which lets go of them.
+.param test_hold=50
 vtest test_s 0 0
-rtest test_s test_en 50
-rcode3 test_s code3 50
-rcode2 test_s code2 50
-rcode1 test_s code1 50
-rcode0 test_s code0 50
+rtest test_s test_en {test_hold}
+rcode3 test_s code3 {test_hold}
+rcode2 test_s code2 {test_hold}
+rcode1 test_s code1 {test_hold}
+rcode0 test_s code0 {test_hold}
 
 * CONVERTER
 xdut vinp vinn vrefp vrefn vcm clk rst_n test_en code3 code2 code1 code0

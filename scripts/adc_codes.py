@@ -14,13 +14,15 @@ SETTLE_S = 0.4e-6    # strobes before this belong to conversions that start with
 INPUTS = 8
 
 
-def read(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+def read(path, extra=0):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    The file holds time, two inputs, dvalid and the code bits, then `extra` more vectors."""
     lines = Path(path).read_text().split("\n")
     names = lines[0].split()
     rows = [line.split() for line in lines[1:] if line.strip()]
-    if len(names) != 2 + 1 + BITS + 1 or not rows:
-        raise ValueError(f"{path}: expected time, two inputs, dvalid and {BITS} code bits")
+    if len(names) != 2 + 1 + BITS + 1 + extra or not rows:
+        raise ValueError(f"{path}: expected time, two inputs, dvalid, {BITS} code bits and {extra} more")
     if any(len(row) != len(names) for row in rows):
         raise ValueError(f"{path}: rows do not match the header")
     data = np.array(rows, dtype=float)
