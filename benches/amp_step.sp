@@ -6,7 +6,9 @@ residue amplifier full-scale steps behind the real first stage, two conversions 
 * difference between the two final values. Amplification is held 320 ns so that the final value can
 * be checked for movement; every other phase has its converter timing.
 .param dvin=0.375 ideal=0.8
-.param tco = {vdd < 1.7 ? 0.6n : vdd > 1.9 ? 0.3n : 0.45n}
+.include ../spice/logic_timing.spice
+.param tcr = {vdd < 1.7 ? logic_rise_slow : vdd > 1.9 ? logic_rise_fast : logic_rise_typical}
+.param tcf = {vdd < 1.7 ? logic_fall_slow : vdd > 1.9 ? logic_fall_fast : logic_fall_typical}
 .param ta=150n tb=590n tend=1030n
 .options reltol=1e-4
 .include ../spice/stage1.spice
@@ -27,37 +29,37 @@ rvcm vcm_s vcm 1
 cvcm vcm 0 100p
 videal ideal 0 {ideal}
 
-* CLOCK AND LOGIC-LEVEL CONTROLS, 50 OHM AND 100 PS EDGES, TCO AFTER THEIR CLOCK EDGE
+* CLOCK AND LOGIC-LEVEL CONTROLS, 50 OHM AND 100 PS EDGES, THE ROUTED CLOCK-TO-OUTPUT AFTER THEIR CLOCK EDGE
 vclk clk_s 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 rclk clk_s clk 50
 * Stage 1 starts in tracking, which gives its top plates their DC level, then holds for 14 cycles
 * while the bootstrap capacitors charge, and tracks in cycles 0.5 to 6 of each conversion.
-vtrk1 trk1_s 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 {ta+5n+tco} 0 {ta+5.1n+tco} {vdd} {ta+70n+tco} {vdd} {ta+70.1n+tco} 0 {tb+5n+tco} 0 {tb+5.1n+tco} {vdd}
-+ {tb+70n+tco} {vdd} {tb+70.1n+tco} 0)
+vtrk1 trk1_s 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 {ta+5n+tcf} 0 {ta+5.1n+tcf} {vdd} {ta+70n+tcr} {vdd} {ta+70.1n+tcr} 0 {tb+5n+tcf} 0 {tb+5.1n+tcf} {vdd}
++ {tb+70n+tcr} {vdd} {tb+70.1n+tcr} 0)
 rtrk1 trk1_s trk1 50
 * amplifier reset until cycle 12 of each conversion, and again at the end
-vrst rst_s 0 pwl(0 {vdd} {ta+120n+tco} {vdd} {ta+120.1n+tco} 0 {tb+5n+tco} 0 {tb+5.1n+tco} {vdd}
-+ {tb+120n+tco} {vdd} {tb+120.1n+tco} 0 {tend+5n+tco} 0 {tend+5.1n+tco} {vdd})
+vrst rst_s 0 pwl(0 {vdd} {ta+120n+tcr} {vdd} {ta+120.1n+tcr} 0 {tb+5n+tcf} 0 {tb+5.1n+tcf} {vdd}
++ {tb+120n+tcr} {vdd} {tb+120.1n+tcr} 0 {tend+5n+tcf} 0 {tend+5.1n+tcf} {vdd})
 rrst rst_s rst_amp 50
 * stage 2 starts in tracking, which gives its top plates their DC level, then tracks in cycles 12 to 19
-vtrk2 trk2_s 0 pwl(0 {vdd} {ta+tco} {vdd} {ta+0.1n+tco} 0 {ta+120n+tco} 0 {ta+120.1n+tco} {vdd}
-+ {tb+tco} {vdd} {tb+0.1n+tco} 0 {tb+120n+tco} 0 {tb+120.1n+tco} {vdd} {tend+tco} {vdd} {tend+0.1n+tco} 0)
+vtrk2 trk2_s 0 pwl(0 {vdd} {ta+tcr} {vdd} {ta+0.1n+tcr} 0 {ta+120n+tcr} 0 {ta+120.1n+tcr} {vdd}
++ {tb+tcr} {vdd} {tb+0.1n+tcr} 0 {tb+120n+tcr} 0 {tb+120.1n+tcr} {vdd} {tend+tcr} {vdd} {tend+0.1n+tcr} 0)
 rtrk2 trk2_s trk2 50
-vcmp1 cmp1_s 0 pwl(0 0 {ta+70n+tco} 0 {ta+70.1n+tco} {vdd} {ta+110n+tco} {vdd} {ta+110.1n+tco} 0
-+ {tb+70n+tco} 0 {tb+70.1n+tco} {vdd} {tb+110n+tco} {vdd} {tb+110.1n+tco} 0)
+vcmp1 cmp1_s 0 pwl(0 0 {ta+70n+tcr} 0 {ta+70.1n+tcr} {vdd} {ta+110n+tcr} {vdd} {ta+110.1n+tcr} 0
++ {tb+70n+tcr} 0 {tb+70.1n+tcr} {vdd} {tb+110n+tcr} {vdd} {tb+110.1n+tcr} 0)
 rcmp1 cmp1_s cmp1 50
 vlow low_s 0 0
 rcmp2 low_s cmp2 50
 
-* STAGE-1 CODE, EACH BIT SET AT THE EDGE AFTER ITS DECISION AND CLEARED IN CYCLE 1 OF THE NEXT SAMPLE
-vup13 up13_s 0 pwl(0 0 {ta+80n+tco} 0 {ta+80.1n+tco} {vdd} {tb+10n+tco} {vdd} {tb+10.1n+tco} 0)
-vup12 up12_s 0 pwl(0 0 {ta+90n+tco} 0 {ta+90.1n+tco} {vdd} {tb+10n+tco} {vdd} {tb+10.1n+tco} 0)
-vup11 up11_s 0 pwl(0 0 {ta+100n+tco} 0 {ta+100.1n+tco} {vdd} {tb+10n+tco} {vdd} {tb+10.1n+tco} 0)
-vup10 up10_s 0 pwl(0 0 {tb+110n+tco} 0 {tb+110.1n+tco} {vdd})
-vdn13 dn13_s 0 pwl(0 0 {tb+80n+tco} 0 {tb+80.1n+tco} {vdd})
-vdn12 dn12_s 0 pwl(0 0 {tb+90n+tco} 0 {tb+90.1n+tco} {vdd})
-vdn11 dn11_s 0 pwl(0 0 {tb+100n+tco} 0 {tb+100.1n+tco} {vdd})
-vdn10 dn10_s 0 pwl(0 0 {ta+110n+tco} 0 {ta+110.1n+tco} {vdd} {tb+10n+tco} {vdd} {tb+10.1n+tco} 0)
+* STAGE-1 CODE, EACH BIT SET AT THE EDGE AFTER ITS DECISION AND CLEARED ON THE FALLING EDGE OF THE NEXT CYCLE 0
+vup13 up13_s 0 pwl(0 0 {ta+80n+tcr} 0 {ta+80.1n+tcr} {vdd} {tb+5n+tcf} {vdd} {tb+5.1n+tcf} 0)
+vup12 up12_s 0 pwl(0 0 {ta+90n+tcr} 0 {ta+90.1n+tcr} {vdd} {tb+5n+tcf} {vdd} {tb+5.1n+tcf} 0)
+vup11 up11_s 0 pwl(0 0 {ta+100n+tcr} 0 {ta+100.1n+tcr} {vdd} {tb+5n+tcf} {vdd} {tb+5.1n+tcf} 0)
+vup10 up10_s 0 pwl(0 0 {tb+110n+tcr} 0 {tb+110.1n+tcr} {vdd})
+vdn13 dn13_s 0 pwl(0 0 {tb+80n+tcr} 0 {tb+80.1n+tcr} {vdd})
+vdn12 dn12_s 0 pwl(0 0 {tb+90n+tcr} 0 {tb+90.1n+tcr} {vdd})
+vdn11 dn11_s 0 pwl(0 0 {tb+100n+tcr} 0 {tb+100.1n+tcr} {vdd})
+vdn10 dn10_s 0 pwl(0 0 {ta+110n+tcr} 0 {ta+110.1n+tcr} {vdd} {tb+5n+tcf} {vdd} {tb+5.1n+tcf} 0)
 rup13 up13_s up13 50
 rup12 up12_s up12 50
 rup11 up11_s up11 50

@@ -1,12 +1,12 @@
 * Typed out by tools/dacswgen.py; edit that script, not this file.
 .ports in:up5 in:up4 in:up3 in:up2 in:up1 in:up0 in:dn5 in:dn4 in:dn3 in:dn2 in:dn1 in:dn0 in:trkd io:bp5 io:bp4 io:bp3 io:bp2 io:bp1 io:bp0 io:bpd io:bn5 io:bn4 io:bn3 io:bn2 io:bn1 io:bn0 io:bnd io:vrefp io:vrefn io:vcm io:vdd io:vss
 * 32 UNITS
-M5pu bp5 upb5 vrefp vdd pfet_01v8_lvt W=1.92 L=0.35 ; 32 units to vrefp, stage 2 within 3 mV of a 400 mV step in 3.5 ns at ss_cold on 5 fF units
-M5pd bp5 dnn5 vrefn vss nfet_01v8 W=0.96 L=0.15 ; 32 units to vrefn, 1.2 V of gate drive from 0.4 V
+M5pu bp5 upb5 vrefp vdd pfet_01v8_lvt W=1.66 L=0.35 ; 32 units to vrefp, stage 2 within 3 mV of a 400 mV step in 3.5 ns at ss_cold on 5 fF units
+M5pd bp5 dnn5 vrefn vss nfet_01v8 W=0.83 L=0.15 ; 32 units to vrefn, 1.2 V of gate drive from 0.4 V
 M5pmn bp5 mid5 vcm vss nfet_01v8_lvt W=2.88 L=0.15 ; lvt vcm gate, mid-rail at ss_cold
 M5pmp bp5 midb5 vcm vdd pfet_01v8_lvt W=5.76 L=0.35 ; twice the n width, shortest lvt PMOS
-M5nu bn5 dnb5 vrefp vdd pfet_01v8_lvt W=1.92 L=0.35 ; mirror of the p side
-M5nd bn5 upn5 vrefn vss nfet_01v8 W=0.96 L=0.15 ; mirror of the p side
+M5nu bn5 dnb5 vrefp vdd pfet_01v8_lvt W=1.66 L=0.35 ; mirror of the p side
+M5nd bn5 upn5 vrefn vss nfet_01v8 W=0.83 L=0.15 ; mirror of the p side
 M5nmn bn5 mid5 vcm vss nfet_01v8_lvt W=2.88 L=0.15 ; mirror of the p side
 M5nmp bn5 midb5 vcm vdd pfet_01v8_lvt W=5.76 L=0.35 ; mirror of the p side
 M5a1n upb5 up5 x5a1 vss nfet_01v8 W=1.92 L=0.15 ; driver sized to its switch gates, edges under 200 ps
@@ -40,12 +40,12 @@ Cwdnn5 dnn5 vss 5.2f ; gate line to both sides, estimate
 Cwmid5 mid5 vss 5.2f ; gate line to both sides, estimate
 Cwmidb5 midb5 vss 5.2f ; gate line to both sides, estimate
 * 16 UNITS
-M4pu bp4 upb4 vrefp vdd pfet_01v8_lvt W=0.96 L=0.35 ; 16 units to vrefp, stage 2 within 3 mV of a 400 mV step in 3.5 ns at ss_cold on 5 fF units
-M4pd bp4 dnn4 vrefn vss nfet_01v8 W=0.48 L=0.15 ; 16 units to vrefn, 1.2 V of gate drive from 0.4 V
+M4pu bp4 upb4 vrefp vdd pfet_01v8_lvt W=0.83 L=0.35 ; 16 units to vrefp, stage 2 within 3 mV of a 400 mV step in 3.5 ns at ss_cold on 5 fF units
+M4pd bp4 dnn4 vrefn vss nfet_01v8 W=0.42 L=0.15 ; 16 units to vrefn, 1.2 V of gate drive from 0.4 V
 M4pmn bp4 mid4 vcm vss nfet_01v8_lvt W=1.44 L=0.15 ; lvt vcm gate, mid-rail at ss_cold
 M4pmp bp4 midb4 vcm vdd pfet_01v8_lvt W=2.88 L=0.35 ; twice the n width, shortest lvt PMOS
-M4nu bn4 dnb4 vrefp vdd pfet_01v8_lvt W=0.96 L=0.35 ; mirror of the p side
-M4nd bn4 upn4 vrefn vss nfet_01v8 W=0.48 L=0.15 ; mirror of the p side
+M4nu bn4 dnb4 vrefp vdd pfet_01v8_lvt W=0.83 L=0.35 ; mirror of the p side
+M4nd bn4 upn4 vrefn vss nfet_01v8 W=0.42 L=0.15 ; mirror of the p side
 M4nmn bn4 mid4 vcm vss nfet_01v8_lvt W=1.44 L=0.15 ; mirror of the p side
 M4nmp bn4 midb4 vcm vdd pfet_01v8_lvt W=2.88 L=0.35 ; mirror of the p side
 M4a1n upb4 up4 x4a1 vss nfet_01v8 W=0.96 L=0.15 ; driver sized to its switch gates, edges under 200 ps
@@ -79,11 +79,11 @@ Cwdnn4 dnn4 vss 3.6f ; gate line to both sides, estimate
 Cwmid4 mid4 vss 3.6f ; gate line to both sides, estimate
 Cwmidb4 midb4 vss 3.6f ; gate line to both sides, estimate
 * 8 UNITS
-M3pu bp3 upb3 vrefp vdd pfet_01v8_lvt W=0.48 L=0.35 ; 8 units to vrefp, stage 2 within 3 mV of a 400 mV step in 3.5 ns at ss_cold on 5 fF units
+M3pu bp3 upb3 vrefp vdd pfet_01v8_lvt W=0.42 L=0.35 ; 8 units to vrefp, stage 2 within 3 mV of a 400 mV step in 3.5 ns at ss_cold on 5 fF units
 M3pd bp3 dnn3 vrefn vss nfet_01v8 W=0.42 L=0.15 ; 8 units to vrefn, 1.2 V of gate drive from 0.4 V
 M3pmn bp3 mid3 vcm vss nfet_01v8_lvt W=0.72 L=0.15 ; lvt vcm gate, mid-rail at ss_cold
 M3pmp bp3 midb3 vcm vdd pfet_01v8_lvt W=1.44 L=0.35 ; twice the n width, shortest lvt PMOS
-M3nu bn3 dnb3 vrefp vdd pfet_01v8_lvt W=0.48 L=0.35 ; mirror of the p side
+M3nu bn3 dnb3 vrefp vdd pfet_01v8_lvt W=0.42 L=0.35 ; mirror of the p side
 M3nd bn3 upn3 vrefn vss nfet_01v8 W=0.42 L=0.15 ; mirror of the p side
 M3nmn bn3 mid3 vcm vss nfet_01v8_lvt W=0.72 L=0.15 ; mirror of the p side
 M3nmp bn3 midb3 vcm vdd pfet_01v8_lvt W=1.44 L=0.35 ; mirror of the p side

@@ -9,7 +9,7 @@ from pathlib import Path
 STAGES = {
     "dacsw1": dict(weights=[8, 4, 2, 1], pmos=0.5, nmos=0.2, gate_n=0.75, gate_p=1.5, driver=0.25,
                    why="stage 1 within 10 mV of a 400 mV step in 3.5 ns at ss_cold on 62.5 fF units"),
-    "dacsw2": dict(weights=[32, 16, 8, 4, 2, 1], pmos=0.06, nmos=0.03, gate_n=0.09, gate_p=0.18, driver=0.03,
+    "dacsw2": dict(weights=[32, 16, 8, 4, 2, 1], pmos=0.052, nmos=0.026, gate_n=0.09, gate_p=0.18, driver=0.03,
                    why="stage 2 within 3 mV of a 400 mV step in 3.5 ns at ss_cold on 5 fF units"),
 }
 MIN_W = 0.42
