@@ -8,8 +8,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 all: cells logic layout
 
 include rtl/logic.mk
--include flow/flow.mk
--include model/model.mk
+include flow/flow.mk
+include model/model.mk
 include tools/gain.mk
 
 cells: $(CELLS:%=build/cells/%.spice)

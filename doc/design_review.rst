@@ -6,7 +6,7 @@ one kind of fault. Every finding below has a failing case that was worked throug
 small ngspice deck, the fix that went into the plan, and the bench or run that now covers it. A
 second reading of the plan added the cases S1 and S2. The first converter was then reviewed on its
 netlists, benches and scripts (C1 to C9), and the plan's sections on the model, the test mode and the
-logic were read again (P1 to P7).
+logic were read again (P1 to P7). Building the model found M1.
 
 .. list-table::
    :header-rows: 1
@@ -206,38 +206,58 @@ logic were read again (P1 to P7).
      - One input reads the raw-code step only to a whole code, 1.6% against a 0.7% budget.
      - major
      - Step the input across one stage-2 code in 8 or more steps at each forced code.
-     - Not built yet: adc_gain is listed in signoff/pending under test-mode.
+     - adc_gain at tt (row mode_errors on the samples after each change of mode); tests of
+       scripts/adc_gain.py; `make gain-corners` recorded ss_cold and ff_hot in doc/gain_corners.md.
    * - P2
      - dac1_settle and dac2_settle take their request from a bench edge and read the error at a
        fixed time, so a longer routed delay does not show.
      - major
      - Request at the routed delay through the drivers, error read at the strobe.
-     - Not built yet: listed in signoff/pending under logic-delays.
+     - dac1_settle and dac2_settle with the real clock buffer and a comparator, the request at the
+       routed rising-edge delay of the corner and the error read as the strobe starts; they also
+       print the window. The stage-2 reference gates were resized for it
+       (doc/notes/dacsw-break-before-make.md).
    * - P3
      - A model of gain, settling, offset and noise alone can miss the 1 LSB agreement, because the
        transistors show input-dependent error beyond the gain error.
      - major
      - Split the transistors' error into its stages first and give every term over 0.2 LSB a
        parameter.
-     - Not built yet: listed in signoff/pending under model.
+     - doc/notes/model-error-split.md: the amplifier's gain and the stage-2 DAC scale as the
+       comparator sees it (dac2_decision) are the two terms over 0.2 LSB. model_agree at every
+       corner prints each input's distance from the model's nearest transition.
    * - P4
      - Model parameters at nominal can use the whole 1 LSB of agreement at ss_cold.
      - minor
      - Parameters at the corner, without mismatch.
-     - Not built yet: listed in signoff/pending under model.
+     - scripts/model_bench.py runs every block deck with the corner's header, which has mismatch
+       off; model_agree at every corner.
    * - P5
      - The flow gives slow and fast timing only, so the typical bridge delay has no source.
      - minor
      - Typical from OpenSTA on the routed netlist with the typical Liberty.
-     - Not built yet: listed in signoff/pending under flow and logic-delays.
+     - spice/logic_timing.spice, written by flow/logic_timing.py from OpenSTA on the routed netlist
+       at all three Liberty corners; adc_dc at tt uses the typical figures.
    * - P6
      - A trial route gives 1.6 to 1.7 ns from the rising edge to the switch outputs at the slow
        corner against the 0.6 ns that the converter runs assume, so each DAC has about 2.4 ns.
      - major
      - Logic budget 2.0 ns at the slow corner, the comparator strobe delayed so each DAC keeps 3.5 ns.
-     - Not built yet: listed in signoff/pending under flow and logic-delays.
+     - The flow's SDC (2.0 ns from the launching edge, falling-edge outputs from their own edge,
+       decision inputs 8.8 ns after the rising edge); rows flow_setup, flow_hold and
+       flow_violations; clkbuf delays the strobe (doc/notes/comparator-strobe-delay.md); dac1_settle,
+       dac2_settle and adc_dc at every corner with the routed delays.
    * - P7
      - The trial route's own estimate of the logic's power is 0.36 mW against a 0.3 mW row.
      - minor
      - 1.1 mW for the transistors and 0.5 mW for the logic, the sum held to 1.6 mW.
-     - Not built yet: listed in signoff/pending under logic-power.
+     - Own rows power_transistors (1.1 mW) and logic_power (0.5 mW, routed netlist on the
+       standard-cell SPICE), and a goal of 1.6 mW on their sum, at tt.
+   * - M1
+     - The error split for the model showed the stage-2 conversion reading the residue 1.5 to 3% large,
+       enough to move a code by 1.4 LSB. A stage-2 deck found the comparator deciding as if the
+       largest capacitor's step were 1.8% small, in both directions.
+     - major
+     - Not removed. The model carries it as dac2_scale, measured by the dac2_decision deck at each
+       corner, and it partly cancels the amplifier's gain shortfall (doc/notes/model-error-split.md).
+     - model_sndr and model_agree at every corner; adc_gain's inter-stage gain.

@@ -58,7 +58,7 @@ test_en is read once a sample, at the rising edge of cycle 7. A sample in test m
 | 26 to 35 | code[10:1] | dout[9:0] |
 | 36 | code[0] | dvalid |
 
-The d_cosim output delay is 0.45 ns, inside the 0.3 to 0.6 ns clock-to-output of the synthesised logic. The input bridges switch at half the supply with 5 ps delays, and the output bridges swing 0 to vdd with 100 ps edges. The conversion-control block of `benches/logic_cosim.sp` (models, bridges and the instance) can be copied into a converter deck as it stands. The deck needs `build/logic/sar_ctrl_cosim.vvp` (`make logic`), and its path in `sim_args` must stay lower-case.
+The converter runs (spice/control.spice) delay each output by the routed clock-to-output of the edge that launched it, from spice/logic_timing.spice (doc/notes/logic-flow.md), and the wrapper stops a run if an output moves on an edge that those delays do not cover. `benches/logic_cosim.sp` keeps its own fixed 0.45 ns. The input bridges switch at half the supply with 5 ps delays, and the output bridges swing 0 to vdd with 100 ps edges. A deck needs `build/logic/sar_ctrl_cosim.vvp` (`make logic`), and its path in `sim_args` must stay lower-case.
 
 ## Verification
 
@@ -67,6 +67,7 @@ The d_cosim output delay is 0.45 ns, inside the 0.3 to 0.6 ns clock-to-output of
 | `rtl/tb_reset.sv` | `make logic-reset` | unknowns = 0 |
 | `rtl/tb_sequence.sv` | `make logic-sequence` | failures = 0 over 98 codes, 40 of them clipped |
 | `benches/logic_cosim.sp` | `signoff sim signoff/kobsar.toml logic_cosim --corner tt` | see below |
+| `model/tb_logic.sv` | `make logic-bench` | failures = 0, around the noiseless model (doc/notes/model.md) |
 
 The reset testbench drives the latch inputs with 0, 1, X and Z, switches test mode on and off, and asserts reset again in the middle of a frame. It looks at every output bit four times a half cycle. The sequence testbench checks every output in both halves of every cycle against the frame table, with random, all-one and all-zero decisions, and with test mode on for some frames.
 
