@@ -22,80 +22,116 @@ first-stage array as its input capacitor. The two stages work on successive samp
 
 ## Results
 
-All figures below come from one whole `make test` on a clean clone (the CI run of 2026-12-24,
-`signoff run` on signoff/resamp.toml and signoff/kobsar.toml), except the crossings and the
-mismatch run, which are make targets outside CI. The residue amplifier is drawn
-(layout/resamp.tcl), and every bench that holds it simulates its extracted layout (capacitance
-only); every other cell is simulated from its schematic with junction areas and estimated wire
-loads. The sign-off command calls these verdicts "on the schematic", because it gives an extracted
-verdict only when every cell of a bench is drawn. Mismatch rows use 30 fixed-seed samples at tt; the
-other rows run at tt, ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 110 C, low
-R and C).
+All figures in the table come from one whole `make test` on a clean clone (the CI run of 2026-12-24 at 06:09 UTC, on the commit that changed the configuration last), which runs
+`signoff run` on signoff/resamp.toml and signoff/kobsar.toml; `make results` writes the table from
+that run's values. The residue amplifier is drawn (layout/resamp.tcl), and every bench that holds it
+simulates its extracted layout (capacitance only); every other cell is simulated from its schematic
+with junction areas and estimated wire loads. The sign-off command calls these verdicts "on the
+schematic", because it gives an extracted verdict only when every cell of a bench is drawn. Rows
+with samples use 30 fixed-seed mismatch samples at tt; the others run at tt, ss_cold (ss, 1.62 V,
+-40 C, high R and C) and ff_hot (ff, 1.98 V, 110 C, low R and C), or where the row says.
 
+<!-- results table, written by scripts/results_table.py -->
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| DC error, eight inputs near first-stage transitions | 3 LSB | 0.72 | 0.52 | 0.72 | amplifier extracted |
-| Same, 10 mismatch samples at tt (`make mismatch`), worst | 3 LSB | 2.80 | | | amplifier extracted |
-| Power at 5 MS/s, transistors (logic not included) | 1.6 mW (1.3 own) | 0.83 | | | amplifier extracted |
-| Input-referred offset, mean -3 sigma / +3 sigma | +-10 LSB | -4.9 / 5.0 | | | amplifier extracted, 30 samples |
-| Full-scale residue settling to 0.1% | 80 ns | 48.6 | 39.1 | 41.6 | amplifier extracted |
-| Differential loop phase margin | 55 deg | 63.5 | 67.7 | 59.3 | amplifier extracted |
-| Differential loop crossover | 20 MHz min | 26.2 | 22.0 | 29.6 | amplifier extracted |
-| Common-mode loop phase margin | 55 deg | 66.1 | 71.9 | 57.4 | amplifier extracted |
-| Common-mode loop crossover | 25 MHz | 11.6 | 9.8 | 13.2 | amplifier extracted |
-| Amplifier open-loop gain over +-0.4 V | 63 dB min | 68.2 | 67.8 | 65.9 | amplifier extracted |
-| Amplifier gain error behind the real stage 1 | 0.7 % | 2.31 (unmet) | 2.09 (unmet) | 2.63 (unmet) | amplifier extracted |
-| Memory of the last residue, at the input | 0.15 mV | 0.032 | 0.014 | 0.011 | amplifier extracted |
-| Bias start-up after the supply reaches 90% | 2 us | 0.045 | 0.085 | 0.045 | schematic |
-| Bias gm at the reference's current density | 154 to 196 uS | 175 | 159 | 193 | schematic |
-| Cycle-0 guard, stage-2 top plate to the first gate that moves the residue | 0.3 ns min | 5.00 | 5.02 | 5.00 | amplifier extracted |
-| Phase generator, shortest / longest step | 0.3 / 1 ns | 0.53 / 0.61 | 0.69 / 0.82 | 0.43 / 0.49 | amplifier extracted |
-| Worst residue 1 mV past a transition | 0.8 V | 0.38 | 0.38 | 0.38 | amplifier extracted |
-| Same, 30 mismatch samples (worst) | 0.8 V | 0.42 | | | amplifier extracted |
-| Stage-1 DAC error at the strobe | 10 mV | 1.09 | 1.78 | 0.46 | amplifier extracted |
-| Same, 30 mismatch samples (worst) | 10 mV | 1.35 | | | amplifier extracted |
-| Stage-1 switch bank, 3.5 ns after the request | 10 mV | 2.46 | 0.41 | 0.98 | schematic |
-| Stage-2 switch bank, 3.5 ns after the request | 3 mV | 0.51 | 2.73 | 0.09 | schematic |
-| Break before make, stage 1 / stage 2 | 0.05 ns min | 0.22 / 0.16 | 0.34 / 0.24 | 0.16 / 0.12 | schematic |
-| lvt transmission gate at 0.8 V | 10 kohm | | 5.9 | | schematic |
-| Bootstrapped switches, worst over 0.4 to 1.2 V | 300 ohm | 170 | 193 | 170 | schematic |
-| Bootstrap, largest voltage across a device | 1.98 V | 1.86 | 1.90 | 2.05 (unmet) | schematic |
-| Comparator decision, 1 mV input | 3 ns | 0.76 | 1.27 | 0.56 | schematic |
-| Comparator offset sigma | 6 mV | 4.16 | | | schematic, 30 samples |
-| Unknown logic outputs after reset; d_cosim figures off the frame table | 0; 0 | 0; 0 | | | RTL |
-| SNDR near Nyquist, model | 56 dB | not built | | | |
-| Model against transistors | 1 LSB | not built | | | |
-| Logic bench around the model, routed slack and violations | 0, 0 ns, 0 | not built | | | |
-| Inter-stage gain from the test mode | | not built | | | |
+| function_tt | at most 3 LSB | 0.716 | - | - | schematic, amplifier extracted |
+| dc_error | at most 3 LSB | 0.716 | 0.524 | 0.716 | schematic, amplifier extracted |
+| power | at most 1.6 mW | 0.837 | - | - | schematic, amplifier extracted |
+| offset | at least -10, at most 10 LSB | -4.912 to 5.009 (3sigma of 30 samples) | - | - | schematic, amplifier extracted |
+| settling | at most 80 ns | 48.49 | 39.14 | 41.64 | schematic, amplifier extracted |
+| pm_dm | at least 55 deg | 63.46 | 67.7 | 59.3 | schematic, amplifier extracted |
+| pm_cm | at least 55 deg | 66.08 | 71.9 | 57.44 | schematic, amplifier extracted |
+| bias_start | at most 2 us | 0.04499 | 0.08523 | 0.04484 | schematic |
+| sndr | at least 56 dB | 60.52 | 61.11 | 60.22 | model, parameters from block runs with the amplifier extracted |
+| sndr_stretch | at least 59 dB (stretch) | 60.52 | 61.11 | 60.22 | model, parameters from block runs with the amplifier extracted |
+| model_agree | at most 1 LSB | 1 | 0 | 1 | model against the transistors, amplifier extracted |
+| logic_bench | at most 0 | 0 | - | - | RTL in Icarus around the model |
+| logic_reset | at most 0 | 0 | - | - | RTL in Icarus around the model |
+| flow_setup | at least 0 ns | 0.1399 | - | - | routed netlist, OpenSTA |
+| flow_hold | at least 0 ns | 0.1573 | - | - | routed netlist, OpenSTA |
+| flow_violations | at most 0 | 0 | - | - | routed netlist, OpenSTA |
+| mode_errors | at most 0 | 0 | - | - | schematic, amplifier extracted |
+| guard | at least 0.3 ns | 4.877 | 4.812 | 4.902 | schematic, amplifier extracted |
+| power_transistors | at most 1.1 mW | 0.837 | - | - | schematic, amplifier extracted |
+| residue | at most 0.8 V | 0.4226 (worst of 30 samples) | - | - | schematic, amplifier extracted |
+| dac1_error | at most 10 mV | 1.98 (worst of 30 samples) | - | - | schematic, amplifier extracted |
+| amp_gain | at least 63 dB | 68.16 | 67.8 | 65.91 | schematic, amplifier extracted |
+| amp_gain_error | at most 0.7 % | 2.305 | 2.093 | 2.62 | schematic, amplifier extracted |
+| amp_memory | at most 0.15 mV | 0.029 | 0.014 | 0.005 | schematic, amplifier extracted |
+| switch_ron | at most 10000 ohm | - | 5892 | - | schematic |
+| boot_ron | at most 300 ohm | 169.8 | 193.3 | 169.8 | schematic |
+| boot_stress | at most 1.98 V | 1.864 | 1.899 | 2.05 | schematic |
+| bias_gm_low | at least 154 uS | 175.3 | 159.2 | 192.7 | schematic |
+| bias_gm_high | at most 196 uS | 175.3 | 159.2 | 192.7 | schematic |
+| comparator_decision | at most 3 ns | 0.7588 | 1.267 | 0.5614 | schematic |
+| comparator_offset | at most 6 mV | 4.161 | - | - | schematic |
+| dac1_error_corners | at most 10 mV | 1.634 | 6.553 | 0.6044 | schematic, amplifier extracted |
+| residue_corners | at most 0.8 V | 0.3827 | 0.3989 | 0.3814 | schematic, amplifier extracted |
+| dac1_settle | at most 10 mV | 0.3942 | 0.909 | 0.2487 | schematic |
+| dac2_settle | at most 3 mV | 0.5714 | 2.146 | 0.8633 | schematic |
+| dm_crossover | at least 20 MHz | 26.22 | 21.96 | 29.64 | schematic, amplifier extracted |
+| cm_crossover | at most 25 MHz | 11.56 | 9.766 | 13.21 | schematic, amplifier extracted |
+| phase_step | at least 0.3 ns | 0.5291 | 0.6883 | 0.4345 | schematic |
+| dac1_break | at least 0.05 ns | 0.2171 | 0.3435 | 0.1641 | schematic |
+| dac2_break | at least 0.05 ns | 0.157 | 0.239 | 0.1202 | schematic |
+| logic_cosim | at most 0 | 0 | - | - | RTL in d_cosim |
+| phase_step_max | at most 1 ns | 0.6104 | 0.8167 | 0.4938 | schematic |
+| logic_power | at most 0.5 mW | 0.3141 | - | - | routed netlist on the standard-cell SPICE |
+<!-- end of results table -->
 
-The drawn amplifier is 21747 um2 with 1675 fF of extracted wiring; its DRC (KLayout and Magic)
-and LVS are clean, and both of its planted faults (one-sided common-mode sensing, caught by the
-settling row; crossed pair drains in the layout, caught by LVS) were caught. `make mismatch` (run on
-2026-12-24 on the same commit's circuit) gave 1.20, 2.72, 0.84, 1.96, 2.80, 2.29, 2.67, 1.29, 1.29
-and 1.72 LSB over its ten samples; none failed. The crossings, each
-block's shortest benches at six corners that cross supply, temperature and passives, are in
-doc/crossings.md; their misses are listed in signoff/pending. The rows still open, with their
-reasons and best figures, are in signoff/pending. The datasheet (doc/datasheet.md) has the ports,
-the timing and the main curves.
+Beside the rows:
+
+- The inter-stage gain through the test mode (adc_gain, eight sub-code steps at forced first-stage
+  codes 7 and 8) is 7.953 at tt in the same run (mean raw-code step 63.625, 0.59% low), and 7.984
+  at ss_cold and 7.953 at ff_hot from `make gain-corners` (doc/gain_corners.md), run on an earlier
+  state of the circuit (before the routed delays and the stage-2 gate resize). Entering and leaving
+  the test mode gave the right code on the next sample each time.
+- The model (model/kobsar_model.sv) takes its parameters from block runs at each corner
+  (scripts/model_bench.py). On a -0.5 dBFS sine at 2.4988 MHz over 4096 samples its SNDR is 60.5 dB
+  at tt, 61.1 dB at ss_cold and 60.2 dB at ff_hot, with noise estimated from .noise; its largest
+  DNL and INL on a slow ramp are 0.19 and 0.30 LSB at tt, 0.06 and 0.06 LSB at ss_cold and 0.25 and
+  0.41 LSB at ff_hot, with no missing code. Where it differs from the transistors by 1 LSB, the input lies 0.2 to 0.4 LSB from
+  a model transition.
+- The routed sar_ctrl (stock OpenROAD flow, sky130hd) has 0.14 ns of setup slack at the slow corner
+  and 0.16 ns of hold slack at the fast corner with a 5% derate, and no routing violation. Its
+  clock-to-output, 0.57 to 1.86 ns by edge and corner, is what the converter runs use.
+- Power at tt is 0.837 mW for the transistors and 0.314 mW for the routed logic, 1.151 mW in all.
+- The drawn amplifier is 21747 um2 with 1675 fF of extracted wiring; its DRC (KLayout and Magic)
+  and LVS are clean. All four planted faults were caught: one-sided common-mode sensing (settling),
+  crossed pair drains in the layout (LVS), a stage-1 MSB one unit short (the model's SNDR, 27.9 dB), and a
+  stage-1 decision registered a cycle late (the logic bench).
+- stage1 reads its DAC error at fixed times 5.2 ns after the rising edge, which is now before the
+  delayed strobe, so its 6.55 mV at ss_cold overstates what the comparator sees; dac1_settle reads at
+  the strobe (0.91 mV).
+- `make mismatch` (ten samples, run before the strobe delay and the routed delays) gave a worst of
+  2.80 LSB, and the crossings are in doc/crossings.md, run on the same earlier circuit. Neither was
+  run again on this one.
+
+The rows still open, with their reasons and best figures, are in signoff/pending. The datasheet
+(doc/datasheet.md) has the ports, the timing, the test mode, the power and the main curves.
 
 ## Use
 
 Two commands do everything on a fresh machine with the tools below:
 
 ```
-make sim     # builds the cells and the logic, then converts the eight DC inputs at tt
+make sim     # builds everything, then converts the eight DC inputs at tt and prints them as a table
 make test    # builds, runs the unit tests and the logic tests, then signoff run on both configurations
 ```
 
 `make test` is what CI runs (`.ci/run`). Runs too long for CI are make targets whose output is
 kept: `make crossings` runs each block's shortest benches at six crossings of supply, temperature
 and passives and writes doc/crossings.md, and `make mismatch` converts the eight inputs over ten
-fixed-seed mismatch samples at tt (build/mismatch/adc_dc.txt). `make plots` draws the datasheet's
-curves from the last sign-off run (it needs matplotlib).
+fixed-seed mismatch samples at tt (build/mismatch/adc_dc.txt), and `make gain-corners` measures the
+inter-stage gain through the test mode at ss_cold and ff_hot (doc/gain_corners.md). `make plots`
+draws the datasheet's curves and `make results` writes the table of rows from the last sign-off run
+(the plots need matplotlib). After a change to sar_ctrl or its flow, `make logic-timing` writes the
+routed clock-to-output into spice/logic_timing.spice, which is committed.
 
 The project needs these tools, which come with the machine: ngspice 45 with d_cosim, xschem with
-the SKY130 PDK in $PDK_ROOT, Magic, Netgen, KLayout, Icarus Verilog, Python 3 with numpy and
-pytest, and `signoff`, the project's sign-off command. Only a last line of
+the SKY130 PDK in $PDK_ROOT, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with the stock flow
+scripts in $FLOW_HOME, Yosys, OpenSTA, Python 3 with numpy and pytest, and `signoff`, the project's
+sign-off command. Only a last line of
 SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is
 on the pending list.
 
@@ -106,6 +142,8 @@ on the pending list.
 | cells/ | leaf cells: xschem schematics (.sch), and device lists (.cir) for the regular arrays |
 | spice/ | hand-written levels: stage1, stage2, control and the top kobsar |
 | rtl/ | sar_ctrl, its d_cosim wrapper and its Icarus tests |
+| model/ | the real-number model of the analog path, its runner and the logic bench around it |
+| flow/ | the OpenROAD flow script, SDC and timing scripts of sar_ctrl |
 | benches/ | ngspice decks, one a bench |
 | scripts/ | measurement scripts run after a deck, with tests in tests/ |
 | layout/ | Magic script of the drawn residue amplifier; make writes build/layout/resamp.gds |
@@ -120,18 +158,27 @@ generator's input, not its output.
 
 ## Run time
 
-The whole CI run on a clean clone took 26 min 43 s on 8 cores, of which the spec check of
-signoff/kobsar.toml took 1220 s and its planted fault 206 s. The simulation time of each bench of
-signoff/kobsar.toml, summed over its runs and read from the modification times in its run folders
-(153 CPU minutes in all), was:
+The whole CI run on a clean clone took 63 min 18 s on 8 cores, against the 30 min that the
+specification aims at. The spec check of signoff/kobsar.toml took 3156 s and its three planted
+faults 504 s, while signoff/resamp.toml ran beside it. Each bench's time below is the sum over its
+runs of the span between a run's first and last file, so it counts the time a run waited for a
+core while more runs than cores were going (the model benches start several ngspice runs each):
 
 | Bench | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|
-| stage1 | 30 | 80.2 | 3.3 |
-| adc_dc | 3 | 24.2 | 8.6 |
-| offset | 30 | 16.4 | 0.6 |
-| phasegen | 3 | 9.2 | 3.4 |
-| stage1_corners | 3 | 8.1 | 2.8 |
-| amp_step | 3 | 7.8 | 3.0 |
-| amp_gain | 3 | 5.4 | 2.1 |
-| every other bench | 48 | under 2 | |
+| stage1 | 30 | 131 | 6 |
+| model_agree | 3 | 42 | 14 |
+| adc_dc | 3 | 39 | 13 |
+| offset | 30 | 26 | 1 |
+| model_sndr | 3 | 20 | 8 |
+| amp_step | 3 | 18 | 6 |
+| adc_gain | 1 | 15 | 15 |
+| phasegen | 3 | 11 | 4 |
+| stage1_corners | 3 | 8 | 3 |
+| amp_gain | 3 | 6 | 2 |
+| logic_power | 1 | 4 | 4 |
+| every other bench | 52 | under 1 | |
+
+adc_gain started last, after 29 minutes, and alone made the check 17 minutes longer; signoff starts
+benches in the order of their rows, so its row now follows the locked ones. The CI time stays listed
+in signoff/pending.

@@ -9,7 +9,7 @@ We write s_k = +1 for a capacitor whose up line is high, -1 for dn and 0 for nei
 - Stage 1 samples vs1 = vin + n_ktc1 when trk1 falls.
 - At each falling edge of clk with cmp1 high, v_res1 = vs1 - Vref Σ (c1[k] / c1_total) s_k and dec1 = (a1 v_res1 + os1 + n1 > 0), with a1 = c1_total / (c1_total + c1_parasitic).
 - At the fall of trk2 the amplifier gives v_amp = G v_res1 (1 - exp(-t / τ)) + vos_amp + n_amp, where t is the time since rst_amp fell. With rst_amp still high, only the offset and noise remain.
-- Stage 2 samples vs2 = v_amp + n_ktc2 at that instant and decides at each falling edge with cmp2 high, dec2 = (a2 v_res2 + os2 + n2 > 0), with v_res2 = vs2 - Vref Σ (c2[k] / c2_total) s_k.
+- Stage 2 samples vs2 = v_amp + n_ktc2 at that instant and decides at each falling edge with cmp2 high, dec2 = (a2 v_res2 + os2 + n2 > 0), with v_res2 = vs2 - k2 Vref Σ (c2[k] / c2_total) s_k. The scale k2 is the stage-2 DAC as the comparator sees it at its strobe, about 0.98 on the transistors (doc/notes/model-error-split.md).
 
 The top-plate parasitic, Cf included, only scales what the comparator sees, because both stages sample on the bottom plates. Each noise term is a fresh Gaussian draw at its event, from one seed. With the ideal parameters and the noise off, the model gives floor(vin / LSB + 512), clipped to 0..1023 (LSB = 1.6 V / 1024), for every input that is not exactly on a transition. At a transition the comparator reads 0 as a low decision.
 
@@ -33,6 +33,7 @@ Every parameter is a plusarg of the simulation and defaults to its ideal value.
 | c2_0_ff to c2_5_ff | fF | 5, 10, 20, 40, 80, 160 | stage-2 capacitors switched by up2[k] and dn2[k] |
 | c2_total_ff | fF | 320 | stage-2 sampling capacitance, dummy unit included |
 | c2_parasitic_ff | fF | 0 | stage-2 top-plate parasitic |
+| dac2_scale | | 1 | k2, the stage-2 DAC scale at the comparator's strobe |
 | noise | 0 or 1 | 0 | 1 draws every noise term, 0 sets all of them to zero |
 | seed | integer | 1 | seed of the $dist_normal draws |
 
@@ -73,3 +74,7 @@ The testbench prints `failures = N` and the first 20 failures, and ends normally
 | unknowns (reset testbench) | 0 |
 
 The planted fault `tests/faults/sar_ctrl_decision_late.patch` registers each stage-1 decision one edge late, so bit 0 repeats the decision of bit 1. The code is still right wherever the two bits agree or the wrong residue stays within the stage-2 range, and the testbench reports 627 failures, all in the stage-1 codes whose last two bits differ.
+
+## Parameters at a corner
+
+`scripts/model_bench.py` (the model_sndr and model_agree benches) takes every parameter from block decks that it runs at the corner with mismatch off: G, τ and the output offset from amp_step (τ is the one pole that settles to 0.1% in the measured time, because the step rings), the comparator offset from cmp_offset, the comparator noise from cmp_noise (the input pair's white density over twice its integration time), the amplifier noise from .noise of the amp_loop network at the stage-2 plates from 100 kHz to 10 GHz, the capacitors and kT/C from array_caps, and dac2_scale from dac2_decision. The same comparator figures serve both stages.
