@@ -126,9 +126,10 @@ logic were read again (P1 to P7). Building the model found M1.
        2 ns after the clock at the slow corner pass the flow's slack, but shrink the DAC window at
        ss_cold from 3.5 to 2.1 ns, and stage 2 is then 20 mV off at the strobe.
      - major
-     - The flow will constrain the switch outputs and decision inputs of sar_ctrl to the bit-cycle
-       budget, and the bridge delays will be taken from routed timing at each corner.
-     - Not built yet: listed in signoff/pending under flow and logic-delays.
+     - The flow constrains the switch outputs and decision inputs of sar_ctrl to the bit-cycle
+       budget, and the converter runs take their delays from routed timing at each corner (P5, P6).
+     - Rows flow_setup, flow_hold and flow_violations; dac1_settle, dac2_settle and adc_dc at every
+       corner with the routed delays.
    * - C1
      - Every leaf .sch was a six-column grid of devices with a label on every pin, typed out from a
        device list, so no input pair, load or feedback path could be read in xschem.
