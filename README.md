@@ -22,7 +22,7 @@ first-stage array as its input capacitor. The two stages work on successive samp
 
 ## Results
 
-All figures in the table come from one whole `make test` on a clean clone (the CI run of 2026-12-24 at 06:09 UTC, on the commit that changed the configuration last), which runs
+All figures in the table come from one whole `make test` on a clean clone (the CI run of 2026-12-24 at 07:19 UTC, on the commit that changed the configuration last), which runs
 `signoff run` on signoff/resamp.toml and signoff/kobsar.toml; `make results` writes the table from
 that run's values. The residue amplifier is drawn (layout/resamp.tcl), and every bench that holds it
 simulates its extracted layout (capacitance only); every other cell is simulated from its schematic
@@ -158,11 +158,11 @@ generator's input, not its output.
 
 ## Run time
 
-The whole CI run on a clean clone took 63 min 18 s on 8 cores, against the 30 min that the
-specification aims at. The spec check of signoff/kobsar.toml took 3156 s and its three planted
-faults 504 s, while signoff/resamp.toml ran beside it. Each bench's time below is the sum over its
-runs of the span between a run's first and last file, so it counts the time a run waited for a
-core while more runs than cores were going (the model benches start several ngspice runs each):
+The last CI run on a clean clone took 46 min 33 s on 8 cores, against the 30 min that the
+specification aims at. The spec check of signoff/kobsar.toml took 2238 s and its three planted
+faults 417 s, while signoff/resamp.toml ran beside it. In the run before it, where adc_gain started
+last, each bench's time, summed over its runs as the span between a run's first and last file (so
+counting the time a run waited for a core), was:
 
 | Bench | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|
@@ -179,6 +179,5 @@ core while more runs than cores were going (the model benches start several ngsp
 | logic_power | 1 | 4 | 4 |
 | every other bench | 52 | under 1 | |
 
-adc_gain started last, after 29 minutes, and alone made the check 17 minutes longer; signoff starts
-benches in the order of their rows, so its row now follows the locked ones. The CI time stays listed
-in signoff/pending.
+signoff starts benches in the order of their rows, so adc_gain's row now follows the locked ones and
+the long run no longer comes last. The CI time stays listed in signoff/pending.
