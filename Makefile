@@ -46,20 +46,25 @@ build/layout/%.gds: layout/%.tcl
 pytest:
 	python3 -m pytest -q tests
 
+# The configurations run one after the other, each on every core, because every bench runs one
+# ngspice at a time and two runs side by side would load the machine past its cores.
+JOBS ?= $(shell nproc)
 test: all pytest logic-test
 	@mkdir -p build
 	status=0; \
-	signoff run signoff/resamp.toml -j 2 > build/signoff-resamp.log 2>&1 & resamp=$$!; \
-	signoff run signoff/kobsar.toml || status=1; \
-	wait $$resamp || status=1; \
-	echo "== signoff/resamp.toml"; cat build/signoff-resamp.log; \
+	signoff run signoff/analog.toml -j $(JOBS) || status=1; \
+	signoff run signoff/kobsar.toml -j $(JOBS) || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
+# make sim runs the plain converter deck, without the model that the adc_dc bench adds to it.
 SIM_OUT := build/sim
 sim: all
-	@echo "adc_dc at tt: the whole converter on eight DC inputs, one ngspice run of about 10 minutes on one core"
-	signoff sim signoff/kobsar.toml adc_dc --corner tt --out $(SIM_OUT) -j 1 > $(SIM_OUT).log 2>&1 || { tail -5 $(SIM_OUT).log; exit 1; }
-	@python3 -m scripts.dc_table $(SIM_OUT)/spec/adc_dc/tt/post.log
+	@mkdir -p $(SIM_OUT)
+	@printf '%s\n' 'include = ["signoff/kobsar.toml"]' 'name = "sim"' '' '[[bench]]' 'name = "adc_dc_deck"' \
+	  'deck = "benches/adc_dc.sp"' 'post = "python3 scripts/adc_codes.py"' 'minutes = 60' > $(SIM_OUT).toml
+	@echo "adc_dc at tt: the whole converter on eight DC inputs, one ngspice run of about 8 minutes on one core"
+	signoff sim $(SIM_OUT).toml adc_dc_deck --corner tt --out $(SIM_OUT) -j 1 > $(SIM_OUT).log 2>&1 || { tail -5 $(SIM_OUT).log; exit 1; }
+	@python3 -m scripts.dc_table $(SIM_OUT)/spec/adc_dc_deck/tt/post.log
 
 # DATASHEET PLOTS AND RESULT TABLES, FROM THE LAST SIGNOFF RUN (plots need matplotlib)
 plots:

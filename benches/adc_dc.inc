@@ -1,4 +1,5 @@
 * Converter on the eight DC inputs, shared by adc_dc and its mismatch run.
+.options klu
 .include kobsar_fixture.inc
 
 * INPUT
@@ -20,8 +21,8 @@ rinn src_n vinn 50
 .tran 0.1n 1960n 0 1n
 .control
 save v(vdd_s) v(src_p) v(src_n) v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2)
-+ v(dout1) v(dout0) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) v(xdut.top2) v(xdut.amp) v(xdut.rst) v(xdut.top1)
-+ v(xdut.smp1)
++ v(dout1) v(dout0) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm) v(xdut.xcore.top2) v(xdut.xcore.amp) v(xdut.xcore.rst) v(xdut.xcore.top1)
++ v(xdut.xcore.smp1)
 run
 
 * POWER, FROM THE SECOND CONVERSION TO THE END
@@ -37,11 +38,11 @@ echo "power_mw = $&power"
 * The gates themselves are timed: the Cf switches opening, the amplifier and Cf reset, and the
 * stage-1 top-plate and input switches closing.
 let half = supply / 2
-meas tran t_top when v(xdut.top2)=half fall=1 td=1.25u
-meas tran t_amp when v(xdut.amp)=half fall=1 td=1.25u
-meas tran t_reset when v(xdut.rst)=half rise=1 td=1.25u
-meas tran t_top1 when v(xdut.top1)=half rise=1 td=1.25u
-meas tran t_sample when v(xdut.smp1)=half rise=1 td=1.25u
+meas tran t_top when v(xdut.xcore.top2)=half fall=1 td=1.25u
+meas tran t_amp when v(xdut.xcore.amp)=half fall=1 td=1.25u
+meas tran t_reset when v(xdut.xcore.rst)=half rise=1 td=1.25u
+meas tran t_top1 when v(xdut.xcore.top1)=half rise=1 td=1.25u
+meas tran t_sample when v(xdut.xcore.smp1)=half rise=1 td=1.25u
 let guard = (min(min(t_amp, t_reset), min(t_top1, t_sample)) - t_top) * 1e9
 echo "guard_ns = $&guard"
 

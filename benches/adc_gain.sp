@@ -1,4 +1,5 @@
 kobsar inter-stage gain through the test mode at forced first-stage codes 7 and 8
+.options klu
 .include kobsar_fixture.inc
 
 * TEST MODE, 50 OHM AND 100 PS EDGES

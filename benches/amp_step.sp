@@ -5,115 +5,23 @@ residue amplifier full-scale steps behind the real first stage, two conversions 
 * right after A's amplification, so any residue that its top-plate switch fails to clear shows as a
 * difference between the two final values. Amplification is held 320 ns so that the final value can
 * be checked for movement; every other phase has its converter timing.
-.param dvin=0.375 ideal=0.8
-.include ../spice/logic_timing.spice
-.param tcr = {vdd < 1.7 ? logic_rise_slow : vdd > 1.9 ? logic_rise_fast : logic_rise_typical}
-.param tcf = {vdd < 1.7 ? logic_fall_slow : vdd > 1.9 ? logic_fall_fast : logic_fall_typical}
 .param ta=150n tb=590n tend=1030n
-.options reltol=1e-4
-.include ../spice/stage1.spice
-.include ../spice/stage2.spice
-
-* SUPPLIES AND REFERENCES, 1 OHM AND 100 PF EACH
-vvdd vdd_s 0 {vdd}
-rvdd vdd_s vdd 1
-cvdd vdd 0 100p
-vvrefp vrefp_s 0 1.2
-rvrefp vrefp_s vrefp 1
-cvrefp vrefp 0 100p
-vvrefn vrefn_s 0 0.4
-rvrefn vrefn_s vrefn 1
-cvrefn vrefn 0 100p
-vvcm vcm_s 0 0.8
-rvcm vcm_s vcm 1
-cvcm vcm 0 100p
-videal ideal 0 {ideal}
-
-* CLOCK AND LOGIC-LEVEL CONTROLS, 50 OHM AND 100 PS EDGES, THE ROUTED CLOCK-TO-OUTPUT AFTER THEIR CLOCK EDGE
-vclk clk_s 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
-rclk clk_s clk 50
-* Stage 1 starts in tracking, which gives its top plates their DC level, then holds for 14 cycles
-* while the bootstrap capacitors charge, and tracks in cycles 0.5 to 6 of each conversion.
-vtrk1 trk1_s 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 {ta+5n+tcf} 0 {ta+5.1n+tcf} {vdd} {ta+70n+tcr} {vdd} {ta+70.1n+tcr} 0 {tb+5n+tcf} 0 {tb+5.1n+tcf} {vdd}
-+ {tb+70n+tcr} {vdd} {tb+70.1n+tcr} 0)
-rtrk1 trk1_s trk1 50
-* amplifier reset until cycle 12 of each conversion, and again at the end
-vrst rst_s 0 pwl(0 {vdd} {ta+120n+tcr} {vdd} {ta+120.1n+tcr} 0 {tb+5n+tcf} 0 {tb+5.1n+tcf} {vdd}
-+ {tb+120n+tcr} {vdd} {tb+120.1n+tcr} 0 {tend+5n+tcf} 0 {tend+5.1n+tcf} {vdd})
-rrst rst_s rst_amp 50
-* stage 2 starts in tracking, which gives its top plates their DC level, then tracks in cycles 12 to 19
-vtrk2 trk2_s 0 pwl(0 {vdd} {ta+tcr} {vdd} {ta+0.1n+tcr} 0 {ta+120n+tcr} 0 {ta+120.1n+tcr} {vdd}
-+ {tb+tcr} {vdd} {tb+0.1n+tcr} 0 {tb+120n+tcr} 0 {tb+120.1n+tcr} {vdd} {tend+tcr} {vdd} {tend+0.1n+tcr} 0)
-rtrk2 trk2_s trk2 50
-vcmp1 cmp1_s 0 pwl(0 0 {ta+70n+tcr} 0 {ta+70.1n+tcr} {vdd} {ta+110n+tcr} {vdd} {ta+110.1n+tcr} 0
-+ {tb+70n+tcr} 0 {tb+70.1n+tcr} {vdd} {tb+110n+tcr} {vdd} {tb+110.1n+tcr} 0)
-rcmp1 cmp1_s cmp1 50
-vlow low_s 0 0
-rcmp2 low_s cmp2 50
-
-* STAGE-1 CODE, EACH BIT SET AT THE EDGE AFTER ITS DECISION AND CLEARED ON THE FALLING EDGE OF THE NEXT CYCLE 0
-vup13 up13_s 0 pwl(0 0 {ta+80n+tcr} 0 {ta+80.1n+tcr} {vdd} {tb+5n+tcf} {vdd} {tb+5.1n+tcf} 0)
-vup12 up12_s 0 pwl(0 0 {ta+90n+tcr} 0 {ta+90.1n+tcr} {vdd} {tb+5n+tcf} {vdd} {tb+5.1n+tcf} 0)
-vup11 up11_s 0 pwl(0 0 {ta+100n+tcr} 0 {ta+100.1n+tcr} {vdd} {tb+5n+tcf} {vdd} {tb+5.1n+tcf} 0)
-vup10 up10_s 0 pwl(0 0 {tb+110n+tcr} 0 {tb+110.1n+tcr} {vdd})
-vdn13 dn13_s 0 pwl(0 0 {tb+80n+tcr} 0 {tb+80.1n+tcr} {vdd})
-vdn12 dn12_s 0 pwl(0 0 {tb+90n+tcr} 0 {tb+90.1n+tcr} {vdd})
-vdn11 dn11_s 0 pwl(0 0 {tb+100n+tcr} 0 {tb+100.1n+tcr} {vdd})
-vdn10 dn10_s 0 pwl(0 0 {ta+110n+tcr} 0 {ta+110.1n+tcr} {vdd} {tb+5n+tcf} {vdd} {tb+5.1n+tcf} 0)
-rup13 up13_s up13 50
-rup12 up12_s up12 50
-rup11 up11_s up11 50
-rup10 up10_s up10 50
-rdn13 dn13_s dn13 50
-rdn12 dn12_s dn12 50
-rdn11 dn11_s dn11 50
-rdn10 dn10_s dn10 50
-rup25 low_s up25 50
-rup24 low_s up24 50
-rup23 low_s up23 50
-rup22 low_s up22 50
-rup21 low_s up21 50
-rup20 low_s up20 50
-rdn25 low_s dn25 50
-rdn24 low_s dn24 50
-rdn23 low_s dn23 50
-rdn22 low_s dn22 50
-rdn21 low_s dn21 50
-rdn20 low_s dn20 50
-
-* INPUT, 50 OHM, CHANGED DURING A'S AMPLIFICATION WHILE THE SAMPLING SWITCHES ARE OPEN
-vinp src_p 0 pwl(0 {0.8+dvin} {ta+200n} {0.8+dvin} {ta+200.1n} {0.8-dvin})
-vinn src_n 0 pwl(0 {0.8-dvin} {ta+200n} {0.8-dvin} {ta+200.1n} {0.8+dvin})
-rinp src_p vinp 50
-rinn src_n vinn 50
-
-* CONVERTER WITHOUT ITS LOGIC
-xclk clk cmp1 cmp2 clko ck1 ck2 vdd 0 clkbuf
-xphase trk1 rst_amp trk2 top1 top1b smp1 smp1b trkd1 rst rstb amp ampb top2 top2b tg2 tg2b trkd2 vdd 0 phasegen
-xbias ibias vdd 0 bias
-xs1 vinp vinn sump sumn up13 up12 up11 up10 dn13 dn12 dn11 dn10 smp1 smp1b trkd1 top1 top1b ck1 dec1
-+ vrefp vrefn vcm vdd 0 stage1
-xamp sump sumn resp resn vcm rst rstb amp ampb ibias vdd 0 resamp
-xs2 resp resn up25 up24 up23 up22 up21 up20 dn25 dn24 dn23 dn22 dn21 dn20 tg2 tg2b trkd2 top2 top2b ck2 dec2
-+ vrefp vrefn vcm vdd 0 stage2
-cwsump sump 0 10f
-cwsumn sumn 0 10f
-cwresp resp 0 15f
-cwresn resn 0 15f
+.include amp_replay.inc
 
 .control
-save v(tg2) v(xs2.bp5) v(xs2.bn5) v(ideal) v(vdd) i(vvdd) v(sump) v(sumn) v(resp) v(resn)
+save v(xcore.tg2) v(xcore.xs2.bp5) v(xcore.xs2.bn5) v(ideal) v(vdd) i(vvdd) v(xcore.sump) v(xcore.sumn)
++ v(xcore.resp) v(xcore.resn)
 tran 0.1n 1040n 0 0.2n
 meas tran isupply avg i(vvdd) from=280n to=580n
 let power_mw = -isupply * v(vdd)[0] * 1000
 print power_mw
 * SUMMING-NODE ERROR AND OUTPUT 1 NS BEFORE EACH STAGE-2 SAMPLE
-let dsum = v(sump) - v(sumn)
-let dres = v(resp) - v(resn)
+let dsum = v(xcore.sump) - v(xcore.sumn)
+let dres = v(xcore.resp) - v(xcore.resn)
 meas tran sum_a find dsum at=589n
 meas tran res_a find dres at=589n
 meas tran sum_b find dsum at=1029n
 meas tran res_b find dres at=1029n
-wrdata amp_step.dat v(tg2) v(xs2.bp5) v(xs2.bn5) v(ideal)
+wrdata amp_step.dat v(xcore.tg2) v(xcore.xs2.bp5) v(xcore.xs2.bn5) v(ideal)
 .endc
 .end

@@ -1,4 +1,5 @@
 bias reference start-up from a 1 us supply ramp
+.options klu
 vsup vdd_s 0 pwl(0 0 1u {vdd})
 rsup vdd_s vdd 1
 csup vdd 0 100p

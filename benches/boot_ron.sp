@@ -1,4 +1,5 @@
 bootstrapped sampling switch on-resistance across the input range, and device voltages over track and hold
+.options klu
 vdd vdd_s 0 {vdd}
 rvdd vdd_s vdd 1
 cvdd vdd 0 100p

@@ -1,4 +1,5 @@
 comparator decision time and power, strongarm and srlatch, 1 mV input
+.options klu
 .param vcm=0.8 vin=1m
 
 * SUPPLY

@@ -1,4 +1,5 @@
 comparator input offset for one mismatch sample, binary search over single decisions
+.options klu
 .param mc_mm_switch=1
 .param vcm=0.8 span=50m
 .csparam vcm={vcm} span={span}

@@ -1,17 +1,6 @@
 stage-1 bottom-plate switches: largest capacitor from vcm to the references, request at the routed clock-to-output, error at the comparator strobe
-* SUPPLIES AND REFERENCES
-vvdd vdd_s 0 {vdd}
-rvdd vdd_s vdd 1
-cvdd vdd 0 100p
-vvrefp vrefp_s 0 1.2
-rvrefp vrefp_s vrefp 1
-cvrefp vrefp 0 100p
-vvrefn vrefn_s 0 0.4
-rvrefn vrefn_s vrefn 1
-cvrefn vrefn 0 100p
-vvcm vcm_s 0 0.8
-rvcm vcm_s vcm 1
-cvcm vcm 0 100p
+.options klu
+.include supplies.inc
 
 * CLOCK AND STROBE
 * The comparator clock comes from the real clock buffer, enabled for this stage, and drives a comparator on
@@ -27,8 +16,7 @@ xcmp ck1 topp topn outp outn vdd 0 strongarm
 * The largest capacitor is asked up at the routed clock-to-output of the supply's corner after the edge at
 * 10 ns reaches the logic, taken here as 0.3 ns after the clock source, which bounds the receiver's delay.
 .include ../spice/logic_timing.spice
-.param tco = {vdd < 1.7 ? logic_rise_slow : vdd > 1.9 ? logic_rise_fast : logic_rise_typical}
-.param request = {10.3n + tco}
+.param request = {10.3n + logic_rise}
 vup up_s 0 pwl(0 0 {request} 0 {request + 0.1n} {vdd})
 rup up_s up3 50
 vzero zero_s 0 0

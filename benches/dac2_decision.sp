@@ -1,4 +1,5 @@
 stage-2 decision threshold after the largest capacitor moves up or down
+.options klu
 * The deck repeats the first two steps of a stage-2 conversion on the stage-2 cell itself: it samples
 * 0.4 V plus a small delta (or -0.4 V plus delta), decides, moves the largest capacitor towards the
 * sample, and decides again on the delta alone. A binary search finds the delta at which the second

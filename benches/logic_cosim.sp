@@ -1,4 +1,5 @@
 conversion control bring-up in d_cosim with a fixed DC input
+.options klu
 
 * CLOCK AND CONTROLS
 * Rising edges cross mid-supply at 5.05 ns + k * 10 ns. Reset is released at 32 ns, so

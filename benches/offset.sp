@@ -1,4 +1,5 @@
 input-referred offset of the residue amplifier and the second-stage comparator, one mismatch sample
+.options klu
 .param mc_mm_switch=1
 .param vcm=0.8 span=50m lsb={1.6/1024}
 .csparam vcm={vcm} span={span} lsb={lsb}

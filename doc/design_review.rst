@@ -6,7 +6,10 @@ one kind of fault. Every finding below has a failing case that was worked throug
 small ngspice deck, the fix that went into the plan, and the bench or run that now covers it. A
 second reading of the plan added the cases S1 and S2. The first converter was then reviewed on its
 netlists, benches and scripts (C1 to C9), and the plan's sections on the model, the test mode and the
-logic were read again (P1 to P7). Building the model found M1.
+logic were read again (P1 to P7). Building the model found M1. The drawn amplifier, the model and the
+logic were then reviewed with a timed clean-clone run, together with the plan for drawing the other
+cells (T1 to T7, V1 to V5). Findings whose fix is not built yet say so, and each has its row in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -100,16 +103,16 @@ logic were read again (P1 to P7). Building the model found M1.
      - gm within +-12%, every block sized for -36% to +58% current.
      - bias_start prints i_ua and gm_us at every corner.
    * - R11
-     - amp_loop had no DC path at the summing node, model_agree compared against a transistor run
-       with noise, adc_dc started before the bias settled, and a mid-level bridge output could reach
-       the logic as X.
+     - amp_loop had no DC path at the summing node, the model's agreement was taken against a
+       transistor run with noise, adc_dc started before the bias settled, and a mid-level bridge
+       output could reach the logic as X.
      - minor
      - A bench resistor far below crossover on the summing node, nominal model parameters with
        noise off, codes counted from 0.4 us, decisions read as ``=== 1'b1``.
      - The benches as described; sar_ctrl's reset test.
    * - R12
-     - About 230 CPU minutes for CI: three converter runs each for adc_dc and model_agree, 30
-       offset samples and faults that rerun rows at every corner.
+     - About 230 CPU minutes for CI: three converter runs each for the DC rows and the model's
+       agreement, 30 offset samples and faults that rerun rows at every corner.
      - minor
      - adc_gain at tt only, planted faults aimed at short benches, converter runs first.
      - The per-bench times of a whole run are recorded in the README.
@@ -225,14 +228,14 @@ logic were read again (P1 to P7). Building the model found M1.
      - Split the transistors' error into its stages first and give every term over 0.2 LSB a
        parameter.
      - doc/notes/model-error-split.md: the amplifier's gain and the stage-2 DAC scale as the
-       comparator sees it (dac2_decision) are the two terms over 0.2 LSB. model_agree at every
-       corner prints each input's distance from the model's nearest transition.
+       comparator sees it (dac2_decision) are the two terms over 0.2 LSB. adc_dc at every corner
+       prints each input's distance from the model's nearest transition beside agree_lsb.
    * - P4
      - Model parameters at nominal can use the whole 1 LSB of agreement at ss_cold.
      - minor
      - Parameters at the corner, without mismatch.
      - scripts/model_bench.py runs every block deck with the corner's header, which has mismatch
-       off; model_agree at every corner.
+       off; adc_dc's agree_lsb at every corner.
    * - P5
      - The flow gives slow and fast timing only, so the typical bridge delay has no source.
      - minor
@@ -261,4 +264,98 @@ logic were read again (P1 to P7). Building the model found M1.
      - major
      - Not removed. The model carries it as dac2_scale, measured by the dac2_decision deck at each
        corner, and it partly cancels the amplifier's gain shortfall (doc/notes/model-error-split.md).
-     - model_sndr and model_agree at every corner; adc_gain's inter-stage gain.
+     - model_sndr and adc_dc's agree_lsb at every corner; adc_gain's inter-stage gain.
+   * - T1
+     - A clean-clone CI took 55 min on 8 cores and 380 CPU minutes, about 190 minutes on a machine of
+       2 cores against its 120-minute limit. amp_step ran 15 times, the converter twice a corner,
+       stage1's 30 samples took about 95 CPU minutes, and the load stood at 15 on 8 cores.
+     - critical
+     - KLU in every transient deck (the .noise decks keep the default solver). One converter run a
+       corner serves the DC rows and the model's agreement (the adc_dc command bench). The model's
+       amplifier figures come from a replay in the converter's own 80 ns window (amp_replay). stage1
+       runs its first conversion from the settled bias, 425 ns instead of 665 ns. The phase bench
+       steps at 20 ps at most, which moved its figures by under 1 ps. The circuit fault in resamp is
+       aimed at amp_loop. Every bench runs one ngspice at a time, and the two configurations run one
+       after the other on every core.
+     - The clean-clone CI under ``/usr/bin/time -v``, with its CPU total, wall time and the CPU of
+       each bench in the README; pending row ci-time while a figure misses.
+   * - T2
+     - resamp's settling item was listed as a fault of the command, while signoff gives a verdict on
+       the schematic by its own rule as long as a cell of the bench is undrawn.
+     - minor
+     - signoff/analog.toml holds the locked pm_dm and pm_cm on amp_loop, with resamp drawn and bias,
+       tgate, cdac1 and cdac2 listed without a layout. Their extracted items wait in signoff/pending,
+       naming those cells, with no 'tool:' reason. The settling row is judged in
+       signoff/kobsar.toml on the extracted amplifier.
+     - signoff/analog.toml at three corners in CI.
+   * - T3
+     - On the extraction the amplifier is 2.1 to 2.6% short and stage 2 reads its DAC 1.7 to 2.3%
+       small; the product is right only by their cancellation.
+     - major
+     - Not built yet: find the stage-2 mechanism, shield the summing nodes and mend both together.
+     - Pending rows gain-ratio and kobsar:spec:amp_gain_error.
+   * - T4
+     - The model has no sampling term, so its SNDR is the same at 118 kHz and near Nyquist.
+     - major
+     - Not built yet: a front-end bench sampling a near-Nyquist sine at 16 or more phases, its error
+       in the model.
+     - Pending row model-sampling.
+   * - T5
+     - boot_stress is 2.05 V at ff_hot and 2.04 to 2.06 V at two crossings after four tries.
+     - minor
+     - Not built yet: set the boosted gate by the capacitor ratio.
+     - Pending rows kobsar:spec:boot_stress and crossing-boot-stress.
+   * - T6
+     - stage1 read its DAC error at fixed times before the delayed strobe (6.55 mV at ss_cold against
+       0.91 mV at the strobe in dac1_settle), the phase bench drove its inputs with the old 0.6, 0.45
+       and 0.3 ns, and the corner choice of the routed delays was written five times.
+     - minor
+     - stage1 reads the error at each of the four strobes of its first conversion as the strobe
+       starts to rise. spice/logic_timing.spice picks logic_rise and logic_fall by the supply once,
+       for the control, the amplifier replays, the phase bench and both DAC benches. The phase bench
+       replays the routed delays of each edge.
+     - stage1 over 30 samples, stage1_corners and phasegen at every corner.
+   * - T7
+     - The crossings and the ten-sample mismatch run were made before the strobe delay, the routed
+       delays and the stage-2 gate resize.
+     - minor
+     - Not run again yet.
+     - Pending row crossings-rerun.
+   * - V1
+     - The first CPU budget summed to 180 minutes with nothing for extraction, while the slow
+       corners cost about 1.5 times tt and stage1 at a minute a sample needs more than KLU.
+     - major
+     - Shares with a reserve for extraction, and the measures of T1.
+     - The clean-clone CI under ``/usr/bin/time -v``, recorded in the README with the CPU of each
+       bench.
+   * - V2
+     - Mending the stage-2 scale alone leaves the amplifier 2.62% short at ff_hot, and SNDR falls to
+       about 55.4 dB.
+     - major
+     - Not built yet: both gain errors mended in one change, with a row on G over the stage-2 scale.
+     - Pending row gain-ratio.
+   * - V3
+     - Drawn cdac2 routing adds 22 to 44 fF to the MSB's 190 fF, and dac2_settle at ss_cold would
+       rise from 2.15 mV to 3.7 to 5.6 mV.
+     - major
+     - Not built yet: a trial route of the two largest bits before cdac2 is drawn.
+     - Pending row cells-undrawn.
+   * - V4
+     - The cdac1 fault patches only its generator, which a drawn cdac1 would hide, and the one-sided
+       common-mode patch cut amp_loop's probe rather than the loop.
+     - major
+     - The circuit fault in resamp draws both Miller capacitors 10 um square instead of 11.4 um, in
+       the schematic and the layout script (tests/faults/resamp_miller_short.patch). On a copy it
+       gave pm_dm 52.2 and pm_cm 51.8 degrees at ff_hot, every corner measured without an ngspice
+       error. Building it showed amp_loop's post script taking a loop whose phase starts just past
+       -180 degrees for positive feedback; the phase reference was mended. cdac1 is not drawn yet,
+       so its fault still patches the generator alone.
+     - The faults check of signoff/analog.toml; tests/test_amp_loop.py.
+   * - V5
+     - In a command bench that prints both, a failed amplifier replay or model run voids the
+       converter's figures at that corner, and ``make sim`` read the post.log of a deck.
+     - minor
+     - adc_dc prints the converter's figures and codes before it starts the model. The plain deck
+       benches/adc_dc.sp stays for ``make sim`` and the mismatch run, and ``make sim`` runs it
+       through a small configuration of its own.
+     - ``make sim`` on a clean clone; tests of scripts/model_bench.py.

@@ -28,6 +28,9 @@ def render(delays, source):
     for corner in CORNERS:
         lines.append(f".param logic_rise_{corner} = {delays[corner]['rise']:.3f}n"
                      f" logic_fall_{corner} = {delays[corner]['fall']:.3f}n")
+    lines += ["* The supply picks the corner: slow cells at the low supply, fast at the high.",
+              ".param logic_rise = {vdd < 1.7 ? logic_rise_slow : vdd > 1.9 ? logic_rise_fast : logic_rise_typical}",
+              ".param logic_fall = {vdd < 1.7 ? logic_fall_slow : vdd > 1.9 ? logic_fall_fast : logic_fall_typical}"]
     return "\n".join(lines) + "\n"
 
 

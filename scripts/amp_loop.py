@@ -46,7 +46,9 @@ def crossover(frequency, gain):
     """Highest unity-gain frequency and the smallest phase margin over all unity-gain crossings."""
     magnitude = np.log(np.abs(gain))
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    phase -= 360 * np.round(phase[0] / 360)
+    # The first point is taken between 90 degrees of lead and 270 of lag. A loop with two poles below
+    # the sweep starts near -180 degrees, where the angle alone could put it at either end.
+    phase -= 360 * np.ceil((phase[0] - 90) / 360)
     crossings = np.nonzero(np.sign(magnitude[:-1]) * np.sign(magnitude[1:]) < 0)[0]
     if crossings.size == 0:
         raise ValueError("the loop gain never crosses unity")

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 TOLERANCE = 1e-3  # of the final value
-HOLD = 300e-9  # shortest amplification window
+HOLD = 300e-9  # shortest amplification window of the settling bench
+WINDOW = 75e-9  # shortest window of the converter's own timing, which the model's replay keeps
 STILL = 20e-9  # the output must not move by more than the band over this span before the end
 EDGE = 1e-9  # final value taken this long before amplification ends
 
@@ -49,10 +50,10 @@ def windows(time, phase):
     return pairs
 
 
-def settle(time, output, start, end):
+def settle(time, output, start, end, hold=HOLD):
     """Final value and the time from start until the output last leaves the band around it."""
-    if end - start < HOLD:
-        raise ValueError(f"amplification from {start * 1e9:.1f} ns lasts under {HOLD * 1e9:.0f} ns")
+    if end - start < hold:
+        raise ValueError(f"amplification from {start * 1e9:.1f} ns lasts under {hold * 1e9:.0f} ns")
     stop = end - EDGE
     final = float(np.interp(stop, time, output))
     band = TOLERANCE * abs(final)

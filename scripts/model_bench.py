@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Model benches: block simulations at the corner, then the real-number model against them."""
+"""Model benches: block simulations at the corner, then the real-number model against them and against
+the converter on its DC inputs."""
 import math
 import os
 import re
@@ -54,16 +55,12 @@ def deck(source, header, netlist, drop=(), control=None):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
-def start(folder, name, text):
-    """Write a deck and start ngspice on it, one thread."""
+def run(folder, name, text):
+    """Write a deck, run ngspice on it with one thread and return its log, failing on any simulator error."""
     (folder / f"{name}.sp").write_text(text)
-    log = open(folder / f"{name}.log", "w")
-    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-
-
-def finish(folder, name, process):
-    """Wait for a run and return its log, failing on any simulator error."""
-    code = process.wait()
+    with open(folder / f"{name}.log", "w") as log:
+        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT).returncode
     text = (folder / f"{name}.log").read_text(errors="replace")
     errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
     if code != 0 or errors:
@@ -95,26 +92,25 @@ echo "amp_noise_mv = $&amp_noise_mv"
 """
 
 
-def start_blocks(folder, header, netlist):
-    """Start the block simulations of the model's parameters: the amplifier's step, which is long, at
-    once, and the short ones one after another behind it."""
-    step = start(folder, "amp_step", deck("benches/amp_step.sp", header, netlist))
-    short = {
+def blocks(folder, header, netlist):
+    """Logs of the block simulations of the model's parameters, run one after another so that a bench
+    holds one core."""
+    decks = {
+        "amp_replay": deck("benches/amp_replay.sp", header, netlist),
         "cmp_offset": deck("benches/cmp_offset.sp", header, netlist, drop=(".param mc_mm_switch",)),
         "cmp_noise": deck("benches/cmp_noise.sp", header, netlist),
         "dac2_decision": deck("benches/dac2_decision.sp", header, netlist),
         "amp_noise": deck("benches/amp_loop.sp", header, netlist, control=NOISE_CONTROL),
         "array_caps": deck("benches/array_caps.sp", header, netlist),
     }
-    logs = {name: finish(folder, name, start(folder, name, text)) for name, text in short.items()}
-    return step, logs
+    return {name: run(folder, name, text) for name, text in decks.items()}
 
 
-def parameters(folder, step, logs):
+def parameters(folder, logs):
     """Model parameters at this corner from the block simulations."""
-    finish(folder, "amp_step", step)
-    time, phase, output, ideal = amp_settle.load(folder / "amp_step.dat")
-    steps = [amp_settle.settle(time, output, begin, end) for begin, end in amp_settle.windows(time, phase)]
+    time, phase, output, ideal = amp_settle.load(folder / "amp_replay.dat")
+    steps = [amp_settle.settle(time, output, begin, end, hold=amp_settle.WINDOW)
+             for begin, end in amp_settle.windows(time, phase)]
     positive = [s for s in steps if s[0] > 0]
     negative = [s for s in steps if s[0] < 0]
     if len(positive) != 1 or len(negative) != 1:
@@ -128,9 +124,10 @@ def parameters(folder, step, logs):
     c2_top = printed(caps, "c2_vt2")
     kt = BOLTZMANN * (float(os.environ["SIGNOFF_TEMP"]) + 273.15)
 
-    # The step rings, so its time constant is the one pole's that settles to the same band in the same
-    # time. Each side samples kT/C on its whole top plate, so the differential variance is twice that.
-    # While stage 1 decides, Cf also hangs on its top plate.
+    # The final values are what stage 2 samples at the end of the converter's window, where the model's
+    # exponential has long settled. The step rings, so its time constant is the one pole's that settles
+    # to the same band in the same time. Each side samples kT/C on its whole top plate, so the
+    # differential variance is twice that. While stage 1 decides, Cf also hangs on its top plate.
     return {
         "gain": 8 * (final_pos - final_neg) / (2 * ideal),
         "tau_ns": max(settle_pos, settle_neg) / math.log(1 / amp_settle.TOLERANCE) * 1e9,
@@ -201,8 +198,7 @@ def ramp_inputs():
 
 
 def model_sndr(folder, header, netlist):
-    step, logs = start_blocks(folder, header, netlist)
-    values = parameters(folder, step, logs)
+    values = parameters(folder, blocks(folder, header, netlist))
     show(values)
 
     codes = run_model(folder, "sine", sine_inputs(), values, noise=True)
@@ -235,22 +231,27 @@ def nearest_transitions(folder, inputs, values, span=3.0, steps=600):
     return distances
 
 
-def model_agree(folder, header, netlist):
-    converter = start(folder, "adc_dc", deck("benches/adc_dc.sp", header, netlist))
-    step, logs = start_blocks(folder, header, netlist)
-    values = parameters(folder, step, logs)
-    show(values)
+def dc(folder, header, netlist):
+    """The converter on the eight DC inputs, then the model on the same inputs with its noise off.
 
-    finish(folder, "adc_dc", converter)
+    The converter's figures are printed first, so that they stand in the log whatever the model does."""
+    converter = run(folder, "adc_dc", deck("benches/adc_dc.sp", header, netlist))
     pairs = adc_codes.codes(adc_codes.read(folder / "adc_dc.txt"), float(os.environ["SIGNOFF_VDD"]))
     if len(pairs) != adc_codes.INPUTS:
-        raise BenchError(f"expected {adc_codes.INPUTS} converter codes, found {len(pairs)}")
+        raise BenchError(f"expected {adc_codes.INPUTS} converter codes after the bias settled, found {len(pairs)}")
+    for name in ("power_mw", "guard_ns"):
+        print(f"{name} = {printed(converter, name):.6g}")
+    for number, (vin, code) in enumerate(pairs, 1):
+        print(f"vin_{number}_mv = {vin * 1e3:.2f}")
+        print(f"code_{number} = {code}")
+    print(f"error_lsb = {adc_codes.error_lsb(pairs):.3f}", flush=True)
+
+    values = parameters(folder, blocks(folder, header, netlist))
+    show(values)
     inputs = [vin for vin, _ in pairs]
     model = run_model(folder, "dc", inputs, values, noise=False)
     distances = nearest_transitions(folder, inputs, values)
-    for number, ((vin, code), modelled, distance) in enumerate(zip(pairs, model, distances), 1):
-        print(f"vin_{number}_mv = {vin * 1e3:.2f}")
-        print(f"code_{number} = {code}")
+    for number, (modelled, distance) in enumerate(zip(model, distances), 1):
         print(f"model_{number} = {modelled}")
         print(f"transition_{number}_lsb = {distance:.3f}")
     print(f"agree_lsb = {max(abs(code - modelled) for (_, code), modelled in zip(pairs, model))}")
@@ -258,11 +259,11 @@ def model_agree(folder, header, netlist):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("sndr", "agree"):
-        sys.exit("usage: model_bench.py sndr|agree")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("sndr", "dc"):
+        sys.exit("usage: model_bench.py sndr|dc")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    {"sndr": model_sndr, "agree": model_agree}[sys.argv[1]](folder, header, netlist)
+    {"sndr": model_sndr, "dc": dc}[sys.argv[1]](folder, header, netlist)
 
 
 if __name__ == "__main__":

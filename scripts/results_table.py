@@ -7,10 +7,11 @@ from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 RESAMP_BENCHES = {"adc_dc", "amp_step", "amp_loop", "amp_gain", "offset", "stage1", "stage1_corners",
-                  "model_sndr", "model_agree", "adc_gain"}
+                  "model_sndr", "adc_gain"}
+# by figure, or by bench for all its figures
 SOURCES = {
     "model_sndr": "model, parameters from block runs with the amplifier extracted",
-    "model_agree": "model against the transistors, amplifier extracted",
+    "adc_dc.agree_lsb": "model against the transistors, amplifier extracted",
     "logic": "RTL in Icarus around the model",
     "logic_cosim": "RTL in d_cosim",
     "flow": "routed netlist, OpenSTA",
@@ -40,8 +41,9 @@ def limit(row):
 
 def source(row):
     bench = row["figure"].split(".")[0]
-    if bench in SOURCES:
-        return SOURCES[bench]
+    for key in (row["figure"], bench):
+        if key in SOURCES:
+            return SOURCES[key]
     return "schematic, amplifier extracted" if bench in RESAMP_BENCHES else "schematic"
 
 

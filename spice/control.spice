@@ -1,14 +1,11 @@
 * Conversion control: the sar_ctrl RTL in d_cosim behind its input and output bridges.
-* Each output follows its launching clock edge by the routed clock-to-output of that edge, picked by
-* the supply (slow cells at the low supply, fast at the high).
+* Each output follows its launching clock edge by the routed clock-to-output of that edge.
 .include logic_timing.spice
 
 .subckt control clko rst_n test_en test_code3 test_code2 test_code1 test_code0 dec1 dec2
 + trk1 up13 up12 up11 up10 dn13 dn12 dn11 dn10 cmp1 rst_amp trk2
 + up25 up24 up23 up22 up21 up20 dn25 dn24 dn23 dn22 dn21 dn20 cmp2
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid
-.param logic_rise = {vdd < 1.7 ? logic_rise_slow : vdd > 1.9 ? logic_rise_fast : logic_rise_typical}
-.param logic_fall = {vdd < 1.7 ? logic_fall_slow : vdd > 1.9 ? logic_fall_fast : logic_fall_typical}
 
 * The input bridges have one threshold at mid-supply, because an unknown band would give Icarus two
 * posedges (0 to x, then x to 1) on every rising clock edge.

@@ -60,6 +60,18 @@ def test_crossover_known_answer():
     assert margin == pytest.approx(want_margin, abs=0.2)
 
 
+@pytest.mark.parametrize("lag", [179.5, 180.5])
+def test_two_poles_below_the_sweep_either_side_of_180_degrees(lag):
+    # Two poles far below the sweep leave about 180 degrees of lag at its first point, and a zero at
+    # 3 MHz brings the phase back up; the margin must not depend on which side of -180 the sweep starts.
+    phase = -180 - (lag - 180) * FREQUENCY[0] / FREQUENCY + np.degrees(np.arctan(FREQUENCY / 3e6))
+    magnitude = 1e15 / FREQUENCY ** 2 * np.sqrt(1 + (FREQUENCY / 3e6) ** 2)
+    crossing, margin = amp_loop.crossover(FREQUENCY, magnitude * np.exp(1j * np.radians(phase)))
+    want = 180 + np.interp(np.log(crossing), np.log(FREQUENCY), phase)
+    assert margin == pytest.approx(want, abs=0.1)
+    assert 60 < margin < 90
+
+
 def test_positive_feedback_fails():
     with pytest.raises(ValueError):
         amp_loop.crossover(FREQUENCY, -integrator_with_pole(25e6, 80e6))

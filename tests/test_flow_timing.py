@@ -140,6 +140,8 @@ def test_render_keeps_corners_and_edges_apart():
     assert ".param logic_rise_typical = 0.948n logic_fall_typical = 0.830n" in lines
     assert ".param logic_rise_fast = 0.663n logic_fall_fast = 0.568n" in lines
     assert all(line.startswith(("*", ".param")) for line in lines)
+    assert ".param logic_rise = {vdd < 1.7 ? logic_rise_slow : vdd > 1.9 ? logic_rise_fast : logic_rise_typical}" in lines
+    assert ".param logic_fall = {vdd < 1.7 ? logic_fall_slow : vdd > 1.9 ? logic_fall_fast : logic_fall_typical}" in lines
 
 
 @pytest.mark.parametrize("value", [0.0, 0.3, -0.5, 4.6, math.nan])

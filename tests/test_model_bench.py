@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from scripts import model_bench
+from scripts import adc_codes, model_bench
+from tests import test_adc_codes
 from tests.test_amp_settle import record
 
 CAPS = """c1_vb13 = 500
@@ -23,11 +24,6 @@ c2_vt2 = 332
 """
 
 
-class Done:
-    def wait(self):
-        return 0
-
-
 def logs(msb_error="7.2", offset="-0.25"):
     return {
         "array_caps": CAPS,
@@ -38,17 +34,17 @@ def logs(msb_error="7.2", offset="-0.25"):
     }
 
 
-def known(tmp_path, monkeypatch, positive=0.78, negative=-0.76, tau=4e-9):
-    np.savetxt(tmp_path / "amp_step.dat",
-               record([(50e-9, 400e-9, positive, tau), (450e-9, 800e-9, negative, tau)]))
-    (tmp_path / "amp_step.log").write_text("")
+def known(tmp_path, monkeypatch, positive=0.78, negative=-0.76, tau=4e-9, window=80e-9):
+    """The replay's record: two amplification windows of the converter's length, one of each sign."""
+    np.savetxt(tmp_path / "amp_replay.dat",
+               record([(50e-9, 50e-9 + window, positive, tau), (250e-9, 250e-9 + window, negative, tau)], stop=400e-9))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     return tmp_path
 
 
 def test_block_figures_give_known_parameters(tmp_path, monkeypatch):
     folder = known(tmp_path, monkeypatch)
-    values = model_bench.parameters(folder, Done(), logs())
+    values = model_bench.parameters(folder, logs())
     # 8 x (0.78 + 0.76) / (2 x 0.8) and the mean of the two finals
     assert values["gain"] == pytest.approx(7.7, abs=1e-4)
     assert values["amp_offset_mv"] == pytest.approx(10, abs=0.01)
@@ -65,15 +61,15 @@ def test_block_figures_give_known_parameters(tmp_path, monkeypatch):
 
 
 def test_gain_follows_the_step_sizes_in_both_orders(tmp_path, monkeypatch):
-    small = model_bench.parameters(known(tmp_path, monkeypatch, 0.4, -0.4), Done(), logs())
+    small = model_bench.parameters(known(tmp_path, monkeypatch, 0.4, -0.4), logs())
     assert small["gain"] == pytest.approx(4, abs=1e-4)
-    swapped = model_bench.parameters(known(tmp_path, monkeypatch, 0.76, -0.78), Done(), logs())
+    swapped = model_bench.parameters(known(tmp_path, monkeypatch, 0.76, -0.78), logs())
     assert swapped["gain"] == pytest.approx(7.7, abs=1e-4)
     assert swapped["amp_offset_mv"] == pytest.approx(-10, abs=0.01)
 
 
 def test_a_sign_error_in_the_dac_figure_shows(tmp_path, monkeypatch):
-    values = model_bench.parameters(known(tmp_path, monkeypatch), Done(), logs(msb_error="-7.2"))
+    values = model_bench.parameters(known(tmp_path, monkeypatch), logs(msb_error="-7.2"))
     assert values["dac2_scale"] == pytest.approx(1.018)
 
 
@@ -83,20 +79,29 @@ def test_missing_or_garbled_figures_fail(tmp_path, monkeypatch, text):
     broken = logs()
     broken["dac2_decision"] = text
     with pytest.raises((model_bench.BenchError, ValueError)):
-        model_bench.parameters(folder, Done(), broken)
+        model_bench.parameters(folder, broken)
 
 
 def test_missing_step_record_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    (tmp_path / "amp_step.log").write_text("")
     with pytest.raises(OSError):
-        model_bench.parameters(tmp_path, Done(), logs())
+        model_bench.parameters(tmp_path, logs())
+
+
+def test_a_window_shorter_than_the_converter_s_fails(tmp_path, monkeypatch):
+    with pytest.raises(ValueError):
+        model_bench.parameters(known(tmp_path, monkeypatch, window=60e-9), logs())
 
 
 def test_a_simulator_error_fails_the_run(tmp_path):
-    (tmp_path / "deck.log").write_text("Error: unknown subckt\n")
     with pytest.raises(model_bench.BenchError):
-        model_bench.finish(tmp_path, "deck", Done())
+        model_bench.run(tmp_path, "deck", "broken deck\nx1 a b nosuchcell\n.tran 1n 10n\n.end\n")
+
+
+def test_a_clean_run_returns_its_log(tmp_path):
+    log = model_bench.run(tmp_path, "deck", "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\n"
+                                            "echo \"half = $&v(b)\"\n.endc\n.end\n")
+    assert model_bench.printed(log, "half") == pytest.approx(0.75)
 
 
 def test_includes_are_written_in(tmp_path, monkeypatch):
@@ -119,3 +124,53 @@ def test_ideal_model_transitions(tmp_path):
     distances = model_bench.nearest_transitions(tmp_path, inputs, values)
     assert distances[0] == pytest.approx(0.448, abs=0.01)
     assert distances[1] == pytest.approx(0.336, abs=0.01)
+
+
+# DC BENCH
+IDEAL = {name: 0.0 for name in model_bench.MODEL_FIGURES}
+IDEAL.update(gain=8.0, dac2_scale=1.0, c1=[500, 250, 125, 62.5, 62.5], c1_parasitic=0.0,
+             c2=[160, 80, 40, 20, 10, 5, 5], c2_parasitic=0.0)
+INPUTS = [-0.6984, 0.6976, -0.5013, 0.3972, -0.2989, 0.2019, -0.1026, 0.0007]
+
+
+def converter(tmp_path, monkeypatch, codes):
+    """dc() with a converter run that writes the given codes and the model's blocks at the ideal values."""
+    strobes = [0.6e-6 + 0.2e-6 * k for k in range(len(codes))]
+    test_adc_codes.write(tmp_path / "adc_dc.txt", test_adc_codes.record(strobes, INPUTS[:len(codes)], codes, stop=2.4e-6))
+
+    def fake_run(folder, name, text):
+        assert name == "adc_dc"
+        return "power_mw = 0.84\nguard_ns = 4.9\n"
+
+    monkeypatch.setattr(model_bench, "run", fake_run)
+    monkeypatch.setattr(model_bench, "blocks", lambda *arguments: {})
+    monkeypatch.setattr(model_bench, "parameters", lambda *arguments: IDEAL)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+
+
+def figures(text):
+    return [line.split(" = ") for line in text.splitlines() if " = " in line]
+
+
+def test_dc_prints_the_converter_first_and_the_agreement(tmp_path, monkeypatch, capsys):
+    # The ideal model gives floor(vin / LSB + 512) for each input.
+    ideal = [int(np.floor(vin / adc_codes.LSB + 512)) for vin in INPUTS]
+    codes = list(ideal)
+    codes[3] += 2
+    converter(tmp_path, monkeypatch, codes)
+    model_bench.dc(tmp_path, "h", "n")
+    printed = figures(capsys.readouterr().out)
+    names = [name for name, _ in printed]
+    assert names[:3] == ["power_mw", "guard_ns", "vin_1_mv"]
+    assert names.index("error_lsb") < names.index("gain") < names.index("model_1") < names.index("agree_lsb")
+    values = dict(printed)
+    assert [int(values[f"model_{k}"]) for k in range(1, 9)] == ideal
+    assert int(values["code_4"]) == ideal[3] + 2
+    assert values["agree_lsb"] == "2"
+    assert float(values["error_lsb"]) == pytest.approx(adc_codes.error_lsb(list(zip(INPUTS, codes))), abs=1e-3)
+
+
+def test_dc_fails_on_a_missing_code(tmp_path, monkeypatch, capsys):
+    converter(tmp_path, monkeypatch, [512] * 7)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.dc(tmp_path, "h", "n")

@@ -58,6 +58,13 @@ def test_rows_limits_and_corners(tmp_path):
     assert rows["gain"][4] == "schematic, amplifier extracted |"
 
 
+def test_a_figure_takes_its_own_source_before_its_bench_s():
+    assert results_table.source({"figure": "adc_dc.agree_lsb"}).startswith("model against the transistors")
+    assert results_table.source({"figure": "adc_dc.error_lsb"}) == "schematic, amplifier extracted"
+    assert results_table.source({"figure": "model_sndr.sndr_db"}).startswith("model,")
+    assert results_table.source({"figure": "bias_start.start_us"}) == "schematic"
+
+
 def test_table_goes_between_the_markers(tmp_path):
     document = tmp_path / "doc.md"
     document.write_text("intro\n" + results_table.BEGIN + "old\n" + results_table.END + "after\n")
