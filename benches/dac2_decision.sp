@@ -89,7 +89,8 @@ while side < 2
       alter @vdn[pwl] = [ 0 0 15n 0 15.1n $&supply ]
       alter @vup[pwl] = [ 0 0 ]
     end
-    tran 10p 23n
+    * A step ceiling of 20 ps moved msb_error_mv by 5 uV against 10 ps at tt, in half the time.
+    tran 10p 23n 0 20p
     let second = v(dec)[length(v(dec)) - 1]
     if second > supply / 2
       let high = mid
