@@ -30,6 +30,11 @@ class BenchError(Exception):
 
 
 # DECKS
+# ngspice lowers the case of a d_cosim path, so a deck reaches the project through a link of a
+# lower-case name in its run folder, never by the project's own path.
+ROOT_LINK = "project"
+
+
 def inline(path):
     """A deck's text with its relative includes written in, so that it runs from any folder."""
     lines = []
@@ -38,7 +43,7 @@ def inline(path):
         if found and not os.path.isabs(found.group(1)):
             lines.extend(inline(path.parent / found.group(1)))
         else:
-            lines.append(line.replace("$ROOT", str(ROOT)))
+            lines.append(line.replace("$ROOT", ROOT_LINK))
     return lines
 
 
@@ -57,6 +62,14 @@ def deck(source, header, netlist, drop=(), control=None):
 
 def run(folder, name, text):
     """Write a deck, run ngspice on it with one thread and return its log, failing on any simulator error."""
+    link = folder / ROOT_LINK
+    if not link.is_symlink():
+        link.symlink_to(ROOT, target_is_directory=True)
+    # A co-simulation that cannot open its program leaves ngspice waiting for it, so the program is
+    # looked for first, under the lower-case name that ngspice will use.
+    for program in re.findall(r'sim_args=\["([^"]+)"', text):
+        if not (folder / program.lower()).is_file():
+            raise BenchError(f"{name}: the co-simulation program {program.lower()} is missing")
     (folder / f"{name}.sp").write_text(text)
     with open(folder / f"{name}.log", "w") as log:
         code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,

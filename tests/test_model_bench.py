@@ -98,6 +98,26 @@ def test_a_simulator_error_fails_the_run(tmp_path):
         model_bench.run(tmp_path, "deck", "broken deck\nx1 a b nosuchcell\n.tran 1n 10n\n.end\n")
 
 
+def test_the_project_is_reached_through_a_lower_case_link(tmp_path, monkeypatch):
+    project = tmp_path / "Project Root"
+    (project / "build").mkdir(parents=True)
+    (project / "build" / "value.inc").write_text(".param value=0.25\n")
+    (project / "deck.sp").write_text("title\n.model m d_cosim sim_args=[\"$ROOT/build/x.vvp\"]\n")
+    monkeypatch.setattr(model_bench, "ROOT", project)
+    assert 'sim_args=["project/build/x.vvp"]' in model_bench.deck("deck.sp", "/h.spice", "/n.spice")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    log = model_bench.run(folder, "deck", "link\n.include project/build/value.inc\nv1 a 0 {value}\nr1 a 0 1k\n"
+                                          ".control\nop\necho \"read = $&v(a)\"\n.endc\n.end\n")
+    assert model_bench.printed(log, "read") == pytest.approx(0.25)
+
+
+def test_a_missing_co_simulation_program_fails_before_the_run(tmp_path):
+    with pytest.raises(model_bench.BenchError, match="co-simulation"):
+        model_bench.run(tmp_path, "deck", 'cosim\n.model m d_cosim simulation="ivlng" sim_args=["project/No.vvp"]\n.end\n')
+    assert not (tmp_path / "deck.log").exists()
+
+
 def test_a_clean_run_returns_its_log(tmp_path):
     log = model_bench.run(tmp_path, "deck", "divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n.control\nop\n"
                                             "echo \"half = $&v(b)\"\n.endc\n.end\n")

@@ -77,4 +77,4 @@ The planted fault `tests/faults/sar_ctrl_decision_late.patch` registers each sta
 
 ## Parameters at a corner
 
-`scripts/model_bench.py` (the model_sndr and model_agree benches) takes every parameter from block decks that it runs at the corner with mismatch off: G, τ and the output offset from amp_step (τ is the one pole that settles to 0.1% in the measured time, because the step rings), the comparator offset from cmp_offset, the comparator noise from cmp_noise (the input pair's white density over twice its integration time), the amplifier noise from .noise of the amp_loop network at the stage-2 plates from 100 kHz to 10 GHz, the capacitors and kT/C from array_caps, and dac2_scale from dac2_decision. The same comparator figures serve both stages.
+`scripts/model_bench.py` (the model_sndr bench, and the adc_dc bench after its converter run) takes every parameter from block decks that it runs one after another at the corner with mismatch off: G, τ and the output offset from amp_replay, which repeats amp_step's two conversions in the converter's own 80 ns window and reads the value that stage 2 samples (τ is the one pole that settles to 0.1% in the measured time, because the step rings), the comparator offset from cmp_offset, the comparator noise from cmp_noise (the input pair's white density over twice its integration time), the amplifier noise from .noise of the amp_loop network at the stage-2 plates from 100 kHz to 10 GHz, the capacitors and kT/C from array_caps, and dac2_scale from dac2_decision. The same comparator figures serve both stages.
