@@ -97,15 +97,15 @@ Beside the rows:
   clock-to-output, 0.57 to 1.86 ns by edge and corner, is what the converter runs use.
 - Power at tt is 0.837 mW for the transistors and 0.314 mW for the routed logic, 1.151 mW in all.
 - The drawn amplifier is 21747 um2 with 1675 fF of extracted wiring; its DRC (KLayout and Magic)
-  and LVS are clean. All four planted faults were caught: one-sided common-mode sensing (settling),
-  crossed pair drains in the layout (LVS), a stage-1 MSB one unit short (the model's SNDR, 27.9 dB), and a
+  and LVS are clean. All four planted faults were caught in the same run: both Miller capacitors one
+  size short in the schematic and the layout (the phase margins on amp_loop in signoff/analog.toml),
+  crossed pair drains in the layout (LVS), a stage-1 MSB one unit short (the model's SNDR), and a
   stage-1 decision registered a cycle late (the logic bench).
-- stage1 reads its DAC error at fixed times 5.2 ns after the rising edge, which is now before the
-  delayed strobe, so its 6.55 mV at ss_cold overstates what the comparator sees; dac1_settle reads at
-  the strobe (0.91 mV).
+- stage1 reads its DAC error at each of the four comparator strobes of a conversion, as the strobe
+  starts to rise.
 - `make mismatch` (ten samples, run before the strobe delay and the routed delays) gave a worst of
   2.80 LSB, and the crossings are in doc/crossings.md, run on the same earlier circuit. Neither was
-  run again on this one.
+  run again on this one (crossings-rerun in signoff/pending).
 
 The rows still open, with their reasons and best figures, are in signoff/pending. The datasheet
 (doc/datasheet.md) has the ports, the timing, the test mode, the power and the main curves.
@@ -118,6 +118,10 @@ Two commands do everything on a fresh machine with the tools below:
 make sim     # builds everything, then converts the eight DC inputs at tt and prints them as a table
 make test    # builds, runs the unit tests and the logic tests, then signoff run on both configurations
 ```
+
+`make sim` runs the plain converter deck (benches/adc_dc.sp) through a small configuration of its
+own. `make test` runs signoff/analog.toml and then signoff/kobsar.toml, each on every core, and
+prints signoff/pending.
 
 `make test` is what CI runs (`.ci/run`). Runs too long for CI are make targets whose output is
 kept: `make crossings` runs each block's shortest benches at six crossings of supply, temperature
@@ -140,15 +144,15 @@ on the pending list.
 | Folder | Content |
 |---|---|
 | cells/ | leaf cells: xschem schematics (.sch), and device lists (.cir) for the regular arrays |
-| spice/ | hand-written levels: stage1, stage2, control and the top kobsar |
+| spice/ | hand-written levels: stage1, stage2, the analog core, control and the top kobsar |
 | rtl/ | sar_ctrl, its d_cosim wrapper and its Icarus tests |
 | model/ | the real-number model of the analog path, its runner and the logic bench around it |
 | flow/ | the OpenROAD flow script, SDC and timing scripts of sar_ctrl |
 | benches/ | ngspice decks, one a bench |
 | scripts/ | measurement scripts run after a deck, with tests in tests/ |
 | layout/ | Magic script of the drawn residue amplifier; make writes build/layout/resamp.gds |
-| tools/ | generators of schematics and regular netlists, and the crossing and mismatch runs |
-| signoff/ | the sign-off configurations (kobsar, and resamp for the drawn amplifier), the locked limits and the pending list |
+| tools/ | generators of schematics and regular netlists, the crossing and mismatch runs, and the bench times of a sign-off run |
+| signoff/ | the sign-off configurations (kobsar, and analog for the drawn cells), the locked limits and the pending list |
 | doc/ | the design review and design notes |
 
 Leaf cells are drawn in xschem, with each size's reason written beside its device. The regular
