@@ -142,7 +142,7 @@ signoff/pending.
        arrays cdac1, cdac2, dacsw1 and dacsw2 stay typed out by their generators.
      - Each drawn netlist was compared device by device and with netgen against the netlist typed
        out from the same device list, and matched. LVS of the drawn resamp against its schematic in
-       signoff/resamp.toml.
+       signoff/analog.toml.
    * - C2
      - amp_step put four tgates on each stage-1 top plate where stage 1 has one, and drove the
        bottom plates from ideal sources. Behind the real stage 1 at ss_cold, one gate a side left

@@ -22,9 +22,10 @@ first-stage array as its input capacitor. The two stages work on successive samp
 
 ## Results
 
-All figures in the table come from one whole `make test` on a clean clone (the CI run of 2026-12-24 at 07:19 UTC, on the commit that changed the configuration last), which runs
-`signoff run` on signoff/resamp.toml and signoff/kobsar.toml; `make results` writes the table from
-that run's values. The residue amplifier is drawn (layout/resamp.tcl), and every bench that holds it
+All figures in the table come from one whole `make test` on a clean clone (the CI run of 2026-12-24
+at 16:19 UTC on commit 24b3fcc, the last change to a circuit, bench, script or configuration), which
+runs `signoff run` on signoff/analog.toml and signoff/kobsar.toml; `make results` writes the table
+from that run's values. The residue amplifier is drawn (layout/resamp.tcl), and every bench that holds it
 simulates its extracted layout (capacitance only); every other cell is simulated from its schematic
 with junction areas and estimated wire loads. The sign-off command calls these verdicts "on the
 schematic", because it gives an extracted verdict only when every cell of a bench is drawn. Rows
@@ -42,8 +43,8 @@ with samples use 30 fixed-seed mismatch samples at tt; the others run at tt, ss_
 | pm_dm | at least 55 deg | 63.46 | 67.7 | 59.3 | schematic, amplifier extracted |
 | pm_cm | at least 55 deg | 66.08 | 71.9 | 57.44 | schematic, amplifier extracted |
 | bias_start | at most 2 us | 0.04499 | 0.08523 | 0.04484 | schematic |
-| sndr | at least 56 dB | 60.52 | 61.11 | 60.22 | model, parameters from block runs with the amplifier extracted |
-| sndr_stretch | at least 59 dB (stretch) | 60.52 | 61.11 | 60.22 | model, parameters from block runs with the amplifier extracted |
+| sndr | at least 56 dB | 60.56 | 61.11 | 60.26 | model, parameters from block runs with the amplifier extracted |
+| sndr_stretch | at least 59 dB (stretch) | 60.56 | 61.11 | 60.26 | model, parameters from block runs with the amplifier extracted |
 | model_agree | at most 1 LSB | 1 | 0 | 1 | model against the transistors, amplifier extracted |
 | logic_bench | at most 0 | 0 | - | - | RTL in Icarus around the model |
 | logic_reset | at most 0 | 0 | - | - | RTL in Icarus around the model |
@@ -53,11 +54,11 @@ with samples use 30 fixed-seed mismatch samples at tt; the others run at tt, ss_
 | mode_errors | at most 0 | 0 | - | - | schematic, amplifier extracted |
 | guard | at least 0.3 ns | 4.877 | 4.812 | 4.902 | schematic, amplifier extracted |
 | power_transistors | at most 1.1 mW | 0.837 | - | - | schematic, amplifier extracted |
-| residue | at most 0.8 V | 0.4226 (worst of 30 samples) | - | - | schematic, amplifier extracted |
-| dac1_error | at most 10 mV | 1.98 (worst of 30 samples) | - | - | schematic, amplifier extracted |
+| residue | at most 0.8 V | 0.4227 (worst of 30 samples) | - | - | schematic, amplifier extracted |
+| dac1_error | at most 10 mV | 1.472 (worst of 30 samples) | - | - | schematic, amplifier extracted |
 | amp_gain | at least 63 dB | 68.16 | 67.8 | 65.91 | schematic, amplifier extracted |
 | amp_gain_error | at most 0.7 % | 2.305 | 2.093 | 2.62 | schematic, amplifier extracted |
-| amp_memory | at most 0.15 mV | 0.029 | 0.014 | 0.005 | schematic, amplifier extracted |
+| amp_memory | at most 0.15 mV | 0.029 | 0.014 | 0.004 | schematic, amplifier extracted |
 | switch_ron | at most 10000 ohm | - | 5892 | - | schematic |
 | boot_ron | at most 300 ohm | 169.8 | 193.3 | 169.8 | schematic |
 | boot_stress | at most 1.98 V | 1.864 | 1.899 | 2.05 | schematic |
@@ -65,17 +66,17 @@ with samples use 30 fixed-seed mismatch samples at tt; the others run at tt, ss_
 | bias_gm_high | at most 196 uS | 175.3 | 159.2 | 192.7 | schematic |
 | comparator_decision | at most 3 ns | 0.7588 | 1.267 | 0.5614 | schematic |
 | comparator_offset | at most 6 mV | 4.161 | - | - | schematic |
-| dac1_error_corners | at most 10 mV | 1.634 | 6.553 | 0.6044 | schematic, amplifier extracted |
-| residue_corners | at most 0.8 V | 0.3827 | 0.3989 | 0.3814 | schematic, amplifier extracted |
+| dac1_error_corners | at most 10 mV | 1.231 | 3.232 | 0.5355 | schematic, amplifier extracted |
+| residue_corners | at most 0.8 V | 0.3827 | 0.3989 | 0.3817 | schematic, amplifier extracted |
 | dac1_settle | at most 10 mV | 0.3942 | 0.909 | 0.2487 | schematic |
 | dac2_settle | at most 3 mV | 0.5714 | 2.146 | 0.8633 | schematic |
 | dm_crossover | at least 20 MHz | 26.22 | 21.96 | 29.64 | schematic, amplifier extracted |
 | cm_crossover | at most 25 MHz | 11.56 | 9.766 | 13.21 | schematic, amplifier extracted |
-| phase_step | at least 0.3 ns | 0.5291 | 0.6883 | 0.4345 | schematic |
+| phase_step | at least 0.3 ns | 0.53 | 0.6889 | 0.4352 | schematic |
 | dac1_break | at least 0.05 ns | 0.2171 | 0.3435 | 0.1641 | schematic |
 | dac2_break | at least 0.05 ns | 0.157 | 0.239 | 0.1202 | schematic |
 | logic_cosim | at most 0 | 0 | - | - | RTL in d_cosim |
-| phase_step_max | at most 1 ns | 0.6104 | 0.8167 | 0.4938 | schematic |
+| phase_step_max | at most 1 ns | 0.6116 | 0.8176 | 0.4954 | schematic |
 | logic_power | at most 0.5 mW | 0.3141 | - | - | routed netlist on the standard-cell SPICE |
 <!-- end of results table -->
 
@@ -87,11 +88,11 @@ Beside the rows:
   state of the circuit (before the routed delays and the stage-2 gate resize). Entering and leaving
   the test mode gave the right code on the next sample each time.
 - The model (model/kobsar_model.sv) takes its parameters from block runs at each corner
-  (scripts/model_bench.py). On a -0.5 dBFS sine at 2.4988 MHz over 4096 samples its SNDR is 60.5 dB
-  at tt, 61.1 dB at ss_cold and 60.2 dB at ff_hot, with noise estimated from .noise; its largest
+  (scripts/model_bench.py). On a -0.5 dBFS sine at 2.4988 MHz over 4096 samples its SNDR is 60.6 dB
+  at tt, 61.1 dB at ss_cold and 60.3 dB at ff_hot, with noise estimated from .noise; its largest
   DNL and INL on a slow ramp are 0.19 and 0.30 LSB at tt, 0.06 and 0.06 LSB at ss_cold and 0.25 and
-  0.41 LSB at ff_hot, with no missing code. Where it differs from the transistors by 1 LSB, the input lies 0.2 to 0.4 LSB from
-  a model transition.
+  0.41 LSB at ff_hot, with no missing code. adc_dc runs the model on the converter's own eight
+  inputs; where the two differ by 1 LSB, the input lies 0.04 to 0.42 LSB from a model transition.
 - The routed sar_ctrl (stock OpenROAD flow, sky130hd) has 0.14 ns of setup slack at the slow corner
   and 0.16 ns of hold slack at the fast corner with a 5% derate, and no routing violation. Its
   clock-to-output, 0.57 to 1.86 ns by edge and corner, is what the converter runs use.
@@ -162,26 +163,51 @@ generator's input, not its output.
 
 ## Run time
 
-The last CI run on a clean clone took 46 min 33 s on 8 cores, against the 30 min that the
-specification aims at. The spec check of signoff/kobsar.toml took 2238 s and its three planted
-faults 417 s, while signoff/resamp.toml ran beside it. In the run before it, where adc_gain started
-last, each bench's time, summed over its runs as the span between a run's first and last file (so
-counting the time a run waited for a core), was:
+The CI run named above (`/usr/bin/time -v bash .ci/run` in a fresh clone with shared/ beside it, an
+empty HOME and CI=true, on 8 cores) took 23 min 29 s of wall time and 134.2 CPU minutes (7962.7 s of
+user and 90.6 s of system time), against 30 minutes and 200 CPU minutes. On a machine of 2 cores the
+same work needs about 67 minutes if both are kept busy. Its parts, from the same run:
+
+| Part | Minutes |
+|---|---|
+| benches of signoff/kobsar.toml (below) | 123.3 |
+| planted faults of signoff/kobsar.toml: model_sndr at three corners, the logic bench | 8.6 |
+| build, flow, unit and logic tests, signoff/analog.toml with its two faults | the rest, about 2.3 |
+
+Each bench's minutes are summed over its runs by `python3 tools/bench_times.py
+build/signoff/kobsar`. A run is timed from the creation of its simulator or command log to the last
+file written in its folder, so the time a run waits for a core is left out. Every bench runs one
+ngspice at a time and `make test` never starts more runs than cores, so these minutes are CPU
+minutes to within the machine's own load.
 
 | Bench | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|
-| stage1 | 30 | 131 | 6 |
-| model_agree | 3 | 42 | 14 |
-| adc_dc | 3 | 39 | 13 |
-| offset | 30 | 26 | 1 |
-| model_sndr | 3 | 20 | 8 |
-| amp_step | 3 | 18 | 6 |
-| adc_gain | 1 | 15 | 15 |
-| phasegen | 3 | 11 | 4 |
-| stage1_corners | 3 | 8 | 3 |
-| amp_gain | 3 | 6 | 2 |
-| logic_power | 1 | 4 | 4 |
-| every other bench | 52 | under 1 | |
+| stage1 | 30 | 33.0 | 1.4 |
+| adc_dc (converter, then the model's block decks and the model) | 3 | 25.9 | 8.9 |
+| offset | 30 | 17.4 | 0.7 |
+| adc_gain | 1 | 10.4 | 10.4 |
+| model_sndr | 3 | 8.2 | 2.8 |
+| amp_step | 3 | 7.7 | 2.6 |
+| amp_gain | 3 | 6.1 | 2.3 |
+| phasegen | 3 | 4.5 | 1.6 |
+| logic_power | 1 | 3.7 | 3.7 |
+| stage1_corners | 3 | 3.3 | 1.1 |
+| cmp_offset | 30 | 1.3 | 0.1 |
+| every other bench | 22 | 1.8 | 0.3 |
 
-signoff starts benches in the order of their rows, so adc_gain's row now follows the locked ones and
-the long run no longer comes last. The CI time stays listed in signoff/pending.
+The design review timed a clean-clone run of the previous landing at 55 min and 380 CPU minutes.
+Single runs at tt of the benches that changed, on one core each, before (commit 1e8dd2a) and after
+(commit 24b3fcc), in CPU seconds:
+
+| Bench at tt | Before | After | What changed |
+|---|---|---|---|
+| model_agree, now part of adc_dc | 966 | | a second converter run and the model's blocks beside it |
+| adc_dc | about 568 for the deck alone | 584 with the model | KLU; the converter deck alone took 348 s (`make sim`) |
+| model_sndr | 397 | 194 | blocks one after another; the amplifier replay in the converter's 80 ns window instead of amp_step |
+| amp_step | 261 | 222 | KLU |
+| stage1, one sample | 171 | 53 | KLU; the first conversion counts from the settled bias, 425 ns instead of 665 ns |
+| phasegen | 224 | 108 at ss_cold, where a 10 ps ceiling took 202 | KLU; a 20 ps step ceiling |
+
+The 568 s of the deck alone is the figure recorded for the default solver when the plan was reviewed;
+the other before figures were measured here on commit 1e8dd2a. model_sndr's 194 s was measured
+before dac2_decision got its 20 ps step ceiling, which halved that deck's 100 s.

@@ -88,8 +88,8 @@ extracted layout and every other cell from its schematic.
 | pm_dm | at least 55 deg | 63.46 | 67.7 | 59.3 | schematic, amplifier extracted |
 | pm_cm | at least 55 deg | 66.08 | 71.9 | 57.44 | schematic, amplifier extracted |
 | bias_start | at most 2 us | 0.04499 | 0.08523 | 0.04484 | schematic |
-| sndr | at least 56 dB | 60.52 | 61.11 | 60.22 | model, parameters from block runs with the amplifier extracted |
-| sndr_stretch | at least 59 dB (stretch) | 60.52 | 61.11 | 60.22 | model, parameters from block runs with the amplifier extracted |
+| sndr | at least 56 dB | 60.56 | 61.11 | 60.26 | model, parameters from block runs with the amplifier extracted |
+| sndr_stretch | at least 59 dB (stretch) | 60.56 | 61.11 | 60.26 | model, parameters from block runs with the amplifier extracted |
 | model_agree | at most 1 LSB | 1 | 0 | 1 | model against the transistors, amplifier extracted |
 | logic_bench | at most 0 | 0 | - | - | RTL in Icarus around the model |
 | logic_reset | at most 0 | 0 | - | - | RTL in Icarus around the model |
@@ -99,11 +99,11 @@ extracted layout and every other cell from its schematic.
 | mode_errors | at most 0 | 0 | - | - | schematic, amplifier extracted |
 | guard | at least 0.3 ns | 4.877 | 4.812 | 4.902 | schematic, amplifier extracted |
 | power_transistors | at most 1.1 mW | 0.837 | - | - | schematic, amplifier extracted |
-| residue | at most 0.8 V | 0.4226 (worst of 30 samples) | - | - | schematic, amplifier extracted |
-| dac1_error | at most 10 mV | 1.98 (worst of 30 samples) | - | - | schematic, amplifier extracted |
+| residue | at most 0.8 V | 0.4227 (worst of 30 samples) | - | - | schematic, amplifier extracted |
+| dac1_error | at most 10 mV | 1.472 (worst of 30 samples) | - | - | schematic, amplifier extracted |
 | amp_gain | at least 63 dB | 68.16 | 67.8 | 65.91 | schematic, amplifier extracted |
 | amp_gain_error | at most 0.7 % | 2.305 | 2.093 | 2.62 | schematic, amplifier extracted |
-| amp_memory | at most 0.15 mV | 0.029 | 0.014 | 0.005 | schematic, amplifier extracted |
+| amp_memory | at most 0.15 mV | 0.029 | 0.014 | 0.004 | schematic, amplifier extracted |
 | switch_ron | at most 10000 ohm | - | 5892 | - | schematic |
 | boot_ron | at most 300 ohm | 169.8 | 193.3 | 169.8 | schematic |
 | boot_stress | at most 1.98 V | 1.864 | 1.899 | 2.05 | schematic |
@@ -111,17 +111,17 @@ extracted layout and every other cell from its schematic.
 | bias_gm_high | at most 196 uS | 175.3 | 159.2 | 192.7 | schematic |
 | comparator_decision | at most 3 ns | 0.7588 | 1.267 | 0.5614 | schematic |
 | comparator_offset | at most 6 mV | 4.161 | - | - | schematic |
-| dac1_error_corners | at most 10 mV | 1.634 | 6.553 | 0.6044 | schematic, amplifier extracted |
-| residue_corners | at most 0.8 V | 0.3827 | 0.3989 | 0.3814 | schematic, amplifier extracted |
+| dac1_error_corners | at most 10 mV | 1.231 | 3.232 | 0.5355 | schematic, amplifier extracted |
+| residue_corners | at most 0.8 V | 0.3827 | 0.3989 | 0.3817 | schematic, amplifier extracted |
 | dac1_settle | at most 10 mV | 0.3942 | 0.909 | 0.2487 | schematic |
 | dac2_settle | at most 3 mV | 0.5714 | 2.146 | 0.8633 | schematic |
 | dm_crossover | at least 20 MHz | 26.22 | 21.96 | 29.64 | schematic, amplifier extracted |
 | cm_crossover | at most 25 MHz | 11.56 | 9.766 | 13.21 | schematic, amplifier extracted |
-| phase_step | at least 0.3 ns | 0.5291 | 0.6883 | 0.4345 | schematic |
+| phase_step | at least 0.3 ns | 0.53 | 0.6889 | 0.4352 | schematic |
 | dac1_break | at least 0.05 ns | 0.2171 | 0.3435 | 0.1641 | schematic |
 | dac2_break | at least 0.05 ns | 0.157 | 0.239 | 0.1202 | schematic |
 | logic_cosim | at most 0 | 0 | - | - | RTL in d_cosim |
-| phase_step_max | at most 1 ns | 0.6104 | 0.8167 | 0.4938 | schematic |
+| phase_step_max | at most 1 ns | 0.6116 | 0.8176 | 0.4954 | schematic |
 | logic_power | at most 0.5 mW | 0.3141 | - | - | routed netlist on the standard-cell SPICE |
 <!-- end of results table -->
 

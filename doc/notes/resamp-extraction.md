@@ -1,7 +1,7 @@
 # Residue amplifier on its extraction
 
 The drawn amplifier (layout/resamp.tcl) is 21747 um2 and carries 1675 fF of extracted wiring
-capacitance (`signoff run signoff/resamp.toml`). Put back into the settling bench at tt, its first
+capacitance (`signoff run signoff/analog.toml`; the configuration was signoff/resamp.toml then). Put back into the settling bench at tt, its first
 extraction (21866 um2, 1679 fF) gave a final value of 0.7455 V against 0.8 V, a gain error of 6.9% where the schematic
 gives 0.5%, and the common-mode margin at ff_hot fell to 54.8 degrees.
 
