@@ -57,16 +57,28 @@ def error_lsb(pairs):
     return max(abs(code - (vin / LSB + 511.5)) for vin, code in pairs)
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    supply = float(os.environ["SIGNOFF_VDD"])
-    pairs = codes(read(folder / "adc_dc.txt"), supply)
+def converted(folder, supply):
+    """The eight (input, code) pairs of a run's record, after the bias has settled."""
+    pairs = codes(read(Path(folder) / "adc_dc.txt"), supply)
     if len(pairs) != INPUTS:
-        sys.exit(f"expected {INPUTS} codes after the bias settled, found {len(pairs)}")
+        raise ValueError(f"expected {INPUTS} codes after the bias settled, found {len(pairs)}")
+    return pairs
+
+
+def show(pairs):
+    """Print each input and its code, then the largest error."""
     for number, (vin, code) in enumerate(pairs, 1):
         print(f"vin_{number}_mv = {vin * 1e3:.2f}")
         print(f"code_{number} = {code}")
-    print(f"error_lsb = {error_lsb(pairs):.3f}")
+    print(f"error_lsb = {error_lsb(pairs):.3f}", flush=True)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        show(converted(folder, float(os.environ["SIGNOFF_VDD"])))
+    except ValueError as error:
+        sys.exit(f"adc_codes: {error}")
 
 
 if __name__ == "__main__":

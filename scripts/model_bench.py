@@ -249,15 +249,10 @@ def dc(folder, header, netlist):
 
     The converter's figures are printed first, so that they stand in the log whatever the model does."""
     converter = run(folder, "adc_dc", deck("benches/adc_dc.sp", header, netlist))
-    pairs = adc_codes.codes(adc_codes.read(folder / "adc_dc.txt"), float(os.environ["SIGNOFF_VDD"]))
-    if len(pairs) != adc_codes.INPUTS:
-        raise BenchError(f"expected {adc_codes.INPUTS} converter codes after the bias settled, found {len(pairs)}")
+    pairs = adc_codes.converted(folder, float(os.environ["SIGNOFF_VDD"]))
     for name in ("power_mw", "guard_ns"):
         print(f"{name} = {printed(converter, name):.6g}")
-    for number, (vin, code) in enumerate(pairs, 1):
-        print(f"vin_{number}_mv = {vin * 1e3:.2f}")
-        print(f"code_{number} = {code}")
-    print(f"error_lsb = {adc_codes.error_lsb(pairs):.3f}", flush=True)
+    adc_codes.show(pairs)
 
     values = parameters(folder, blocks(folder, header, netlist))
     show(values)

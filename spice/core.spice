@@ -1,6 +1,4 @@
 * Analog core of kobsar: clock buffer, phase generator, bias, both stages and the residue amplifier.
-* The converter, the settling, phase and first-stage benches all instantiate it, so that each runs the
-* same circuit with the same wire estimates.
 .include stage1.spice
 .include stage2.spice
 

@@ -192,5 +192,5 @@ def test_dc_prints_the_converter_first_and_the_agreement(tmp_path, monkeypatch, 
 
 def test_dc_fails_on_a_missing_code(tmp_path, monkeypatch, capsys):
     converter(tmp_path, monkeypatch, [512] * 7)
-    with pytest.raises(model_bench.BenchError):
+    with pytest.raises(ValueError):
         model_bench.dc(tmp_path, "h", "n")
