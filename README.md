@@ -23,7 +23,7 @@ first-stage array as its input capacitor. The two stages work on successive samp
 ## Results
 
 All figures in the table come from one whole `make test` on a clean clone (the CI run of 2026-12-24
-at 16:19 UTC on commit 24b3fcc, the last change to a circuit, bench, script or configuration), which
+at 16:53 UTC on commit bd44db3, the last change to a circuit, bench, script or configuration), which
 runs `signoff run` on signoff/analog.toml and signoff/kobsar.toml; `make results` writes the table
 from that run's values. The residue amplifier is drawn (layout/resamp.tcl), and every bench that holds it
 simulates its extracted layout (capacitance only); every other cell is simulated from its schematic
@@ -164,15 +164,17 @@ generator's input, not its output.
 ## Run time
 
 The CI run named above (`/usr/bin/time -v bash .ci/run` in a fresh clone with shared/ beside it, an
-empty HOME and CI=true, on 8 cores) took 23 min 29 s of wall time and 134.2 CPU minutes (7962.7 s of
-user and 90.6 s of system time), against 30 minutes and 200 CPU minutes. On a machine of 2 cores the
-same work needs about 67 minutes if both are kept busy. Its parts, from the same run:
+empty HOME and CI=true, on 8 cores) took 23 min 52 s of wall time and 139.2 CPU minutes (8260.8 s of
+user and 89.8 s of system time), against 30 minutes and 200 CPU minutes. On a machine of 2 cores the
+same work needs about 70 minutes if both are kept busy. An earlier clean-clone run of the same
+circuits and benches (commit 24b3fcc) took 23 min 29 s and 134.2 CPU minutes. The parts of the run
+of bd44db3:
 
 | Part | Minutes |
 |---|---|
-| benches of signoff/kobsar.toml (below) | 123.3 |
-| planted faults of signoff/kobsar.toml: model_sndr at three corners, the logic bench | 8.6 |
-| build, flow, unit and logic tests, signoff/analog.toml with its two faults | the rest, about 2.3 |
+| benches of signoff/kobsar.toml (below) | 128.7 |
+| planted faults of signoff/kobsar.toml: model_sndr at three corners, the logic bench | 8.5 |
+| build, flow, unit and logic tests, signoff/analog.toml with its two faults | the rest, about 2.0 |
 
 Each bench's minutes are summed over its runs by `python3 tools/bench_times.py
 build/signoff/kobsar`. A run is timed from the creation of its simulator or command log to the last
@@ -182,22 +184,22 @@ minutes to within the machine's own load.
 
 | Bench | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|
-| stage1 | 30 | 33.0 | 1.4 |
-| adc_dc (converter, then the model's block decks and the model) | 3 | 25.9 | 8.9 |
-| offset | 30 | 17.4 | 0.7 |
-| adc_gain | 1 | 10.4 | 10.4 |
-| model_sndr | 3 | 8.2 | 2.8 |
-| amp_step | 3 | 7.7 | 2.6 |
-| amp_gain | 3 | 6.1 | 2.3 |
-| phasegen | 3 | 4.5 | 1.6 |
-| logic_power | 1 | 3.7 | 3.7 |
-| stage1_corners | 3 | 3.3 | 1.1 |
-| cmp_offset | 30 | 1.3 | 0.1 |
-| every other bench | 22 | 1.8 | 0.3 |
+| stage1 | 30 | 31.4 | 1.3 |
+| adc_dc (converter, then the model's block decks and the model) | 3 | 30.6 | 10.6 |
+| offset | 30 | 17.2 | 0.7 |
+| adc_gain | 1 | 10.2 | 10.2 |
+| model_sndr | 3 | 9.8 | 3.4 |
+| amp_step | 3 | 8.9 | 3.4 |
+| amp_gain | 3 | 5.9 | 2.4 |
+| phasegen | 3 | 5.0 | 1.8 |
+| logic_power | 1 | 3.8 | 3.8 |
+| stage1_corners | 3 | 2.9 | 1.0 |
+| cmp_offset | 30 | 1.4 | 0.1 |
+| every other bench | 22 | 1.6 | 0.3 |
 
 The design review timed a clean-clone run of the previous landing at 55 min and 380 CPU minutes.
 Single runs at tt of the benches that changed, on one core each, before (commit 1e8dd2a) and after
-(commit 24b3fcc), in CPU seconds:
+(the benches of commit 24b3fcc, which bd44db3 keeps), in CPU seconds:
 
 | Bench at tt | Before | After | What changed |
 |---|---|---|---|
