@@ -199,7 +199,7 @@ minutes to within the machine's own load.
 
 The design review timed a clean-clone run of the previous landing at 55 min and 380 CPU minutes.
 Single runs at tt of the benches that changed, on one core each, before (commit 1e8dd2a) and after
-(the benches of commit 24b3fcc, which bd44db3 keeps), in CPU seconds:
+(the decks as they are now, measured while the change was made), in CPU seconds:
 
 | Bench at tt | Before | After | What changed |
 |---|---|---|---|
@@ -211,5 +211,5 @@ Single runs at tt of the benches that changed, on one core each, before (commit 
 | phasegen | 224 | 108 at ss_cold, where a 10 ps ceiling took 202 | KLU; a 20 ps step ceiling |
 
 The 568 s of the deck alone is the figure recorded for the default solver when the plan was reviewed;
-the other before figures were measured here on commit 1e8dd2a. model_sndr's 194 s was measured
-before dac2_decision got its 20 ps step ceiling, which halved that deck's 100 s.
+the other before figures were measured here on commit 1e8dd2a. adc_dc's 584 s and model_sndr's 194 s
+were measured before dac2_decision got its 20 ps step ceiling, which halved that deck's 100 s.
