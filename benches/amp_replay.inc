@@ -26,8 +26,8 @@ rtrk2 trk2_s trk2 50
 vcmp1 cmp1_s 0 pwl(0 0 {ta+70n+tcr} 0 {ta+70.1n+tcr} {vdd} {ta+110n+tcr} {vdd} {ta+110.1n+tcr} 0
 + {tb+70n+tcr} 0 {tb+70.1n+tcr} {vdd} {tb+110n+tcr} {vdd} {tb+110.1n+tcr} 0)
 rcmp1 cmp1_s cmp1 50
-vlow low_s 0 0
-rcmp2 low_s cmp2 50
+
+.include stage2_idle.inc
 
 * STAGE-1 CODE, EACH BIT SET AT THE EDGE AFTER ITS DECISION AND CLEARED ON THE FALLING EDGE OF THE NEXT CYCLE 0
 vup13 up13_s 0 pwl(0 0 {ta+80n+tcr} 0 {ta+80.1n+tcr} {vdd} {tb+5n+tcf} {vdd} {tb+5.1n+tcf} 0)
@@ -46,18 +46,6 @@ rdn13 dn13_s dn13 50
 rdn12 dn12_s dn12 50
 rdn11 dn11_s dn11 50
 rdn10 dn10_s dn10 50
-rup25 low_s up25 50
-rup24 low_s up24 50
-rup23 low_s up23 50
-rup22 low_s up22 50
-rup21 low_s up21 50
-rup20 low_s up20 50
-rdn25 low_s dn25 50
-rdn24 low_s dn24 50
-rdn23 low_s dn23 50
-rdn22 low_s dn22 50
-rdn21 low_s dn21 50
-rdn20 low_s dn20 50
 
 * INPUT, 50 OHM, CHANGED DURING A'S AMPLIFICATION WHILE THE SAMPLING SWITCHES ARE OPEN
 vinp src_p 0 pwl(0 {0.8+dvin} {tb-10n} {0.8+dvin} {tb-9.9n} {0.8-dvin})

@@ -26,7 +26,7 @@ vtrk2 trk2_s 0 pwl(0 {vdd} {t0+tcr} {vdd} {t0+0.1n+tcr} 0 {t0+120n+tcr} 0 {t0+12
 rtrk2 trk2_s trk2 50
 
 * HELD CONTROLS: BOTH ARRAYS AT VCM, BOTH COMPARATORS IN RESET
-vlow low_s 0 0
+.include stage2_idle.inc
 rup13 low_s up13 50
 rup12 low_s up12 50
 rup11 low_s up11 50
@@ -35,20 +35,7 @@ rdn13 low_s dn13 50
 rdn12 low_s dn12 50
 rdn11 low_s dn11 50
 rdn10 low_s dn10 50
-rup25 low_s up25 50
-rup24 low_s up24 50
-rup23 low_s up23 50
-rup22 low_s up22 50
-rup21 low_s up21 50
-rup20 low_s up20 50
-rdn25 low_s dn25 50
-rdn24 low_s dn24 50
-rdn23 low_s dn23 50
-rdn22 low_s dn22 50
-rdn21 low_s dn21 50
-rdn20 low_s dn20 50
 rcmp1 low_s cmp1 50
-rcmp2 low_s cmp2 50
 
 * INPUT AT MID-SCALE
 vin in_s 0 0.8

@@ -14,27 +14,13 @@ vclk clk_s 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 2n 0 2.1n {vdd})
 rrst rst_s rst_n 50
-vlow low_s 0 0
 rtest low_s test_en 50
 rcode3 low_s code3 50
 rcode2 low_s code2 50
 rcode1 low_s code1 50
 rcode0 low_s code0 50
 
-* STAGE 2 IDLE: BOTTOM PLATES AT VCM OUTSIDE TRACKING, COMPARATOR IN RESET
-rcmp2 low_s cmp2 50
-rup25 low_s up25 50
-rup24 low_s up24 50
-rup23 low_s up23 50
-rup22 low_s up22 50
-rup21 low_s up21 50
-rup20 low_s up20 50
-rdn25 low_s dn25 50
-rdn24 low_s dn24 50
-rdn23 low_s dn23 50
-rdn22 low_s dn22 50
-rdn21 low_s dn21 50
-rdn20 low_s dn20 50
+.include stage2_idle.inc
 
 * INPUT
 * Conversion n starts at 20 ns + n x 200 ns. Conversion 0 sits 1 mV above the mid-scale transition,
