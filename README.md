@@ -23,7 +23,7 @@ first-stage array as its input capacitor. The two stages work on successive samp
 ## Results
 
 All figures in the table come from one whole `make test` on a clean clone (the CI run of 2026-12-24
-at 16:53 UTC on commit bd44db3, the last change to a circuit, bench, script or configuration), which
+at 17:26 UTC on commit 9b4444f, the last change to a circuit, bench, script or configuration), which
 runs `signoff run` on signoff/analog.toml and signoff/kobsar.toml; `make results` writes the table
 from that run's values. The residue amplifier is drawn (layout/resamp.tcl), and every bench that holds it
 simulates its extracted layout (capacitance only); every other cell is simulated from its schematic
@@ -164,17 +164,18 @@ generator's input, not its output.
 ## Run time
 
 The CI run named above (`/usr/bin/time -v bash .ci/run` in a fresh clone with shared/ beside it, an
-empty HOME and CI=true, on 8 cores) took 23 min 52 s of wall time and 139.2 CPU minutes (8260.8 s of
-user and 89.8 s of system time), against 30 minutes and 200 CPU minutes. On a machine of 2 cores the
-same work needs about 70 minutes if both are kept busy. An earlier clean-clone run of the same
-circuits and benches (commit 24b3fcc) took 23 min 29 s and 134.2 CPU minutes. The parts of the run
-of bd44db3:
+empty HOME and CI=true, on 8 cores) took 24 min 59 s of wall time and 143.5 CPU minutes (8517.6 s of
+user and 93.9 s of system time), against 30 minutes and 200 CPU minutes. On a machine of 2 cores the
+same work needs about 72 minutes if both are kept busy. Two earlier clean-clone runs of the same
+circuits took 23 min 29 s and 134.2 CPU minutes (commit 24b3fcc) and 23 min 52 s and 139.2 CPU
+minutes (commit bd44db3), which shows how much the figures move from run to run. The parts of the run
+of 9b4444f:
 
 | Part | Minutes |
 |---|---|
-| benches of signoff/kobsar.toml (below) | 128.7 |
-| planted faults of signoff/kobsar.toml: model_sndr at three corners, the logic bench | 8.5 |
-| build, flow, unit and logic tests, signoff/analog.toml with its two faults | the rest, about 2.0 |
+| benches of signoff/kobsar.toml (below) | 132.7 |
+| planted faults of signoff/kobsar.toml: model_sndr at three corners, the logic bench | 8.9 |
+| build, flow, unit and logic tests, signoff/analog.toml with its two faults | the rest, about 1.9 |
 
 Each bench's minutes are summed over its runs by `python3 tools/bench_times.py
 build/signoff/kobsar`. A run is timed from the creation of its simulator or command log to the last
@@ -184,18 +185,18 @@ minutes to within the machine's own load.
 
 | Bench | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|
-| stage1 | 30 | 31.4 | 1.3 |
-| adc_dc (converter, then the model's block decks and the model) | 3 | 30.6 | 10.6 |
-| offset | 30 | 17.2 | 0.7 |
-| adc_gain | 1 | 10.2 | 10.2 |
-| model_sndr | 3 | 9.8 | 3.4 |
-| amp_step | 3 | 8.9 | 3.4 |
-| amp_gain | 3 | 5.9 | 2.4 |
-| phasegen | 3 | 5.0 | 1.8 |
-| logic_power | 1 | 3.8 | 3.8 |
-| stage1_corners | 3 | 2.9 | 1.0 |
+| stage1 | 30 | 35.1 | 1.4 |
+| adc_dc (converter, then the model's block decks and the model) | 3 | 28.5 | 9.8 |
+| offset | 30 | 15.8 | 0.6 |
+| adc_gain | 1 | 11.5 | 11.5 |
+| model_sndr | 3 | 10.0 | 3.4 |
+| amp_step | 3 | 9.7 | 3.3 |
+| amp_gain | 3 | 6.2 | 2.5 |
+| phasegen | 3 | 4.8 | 1.7 |
+| logic_power | 1 | 4.2 | 4.2 |
+| stage1_corners | 3 | 3.7 | 1.4 |
 | cmp_offset | 30 | 1.4 | 0.1 |
-| every other bench | 22 | 1.6 | 0.3 |
+| every other bench | 22 | 1.8 | 0.3 |
 
 The design review timed a clean-clone run of the previous landing at 55 min and 380 CPU minutes.
 Single runs at tt of the benches that changed, on one core each, before (commit 1e8dd2a) and after
