@@ -27,14 +27,6 @@ T {pulls the mirror gate down while
 sx is high; to ground, because
 cold PMOS thresholds near 1 V
 leave a kick into n1 stuck} 370 40 0 0 0.2 0.2 {}
-T {gate line to
-five devices} 570 -85 0 1 0.2 0.2 {}
-T {gate line to
-four devices} 1080 -160 0 0 0.2 0.2 {}
-T {resistor head} 915 149 0 0 0.2 0.2 {}
-T {local} 190 -60 0 1 0.2 0.2 {}
-T {line across to
-the amplifier} 1815 -11 0 0 0.2 0.2 {}
 N 0 -320 1720 -320 {lab=vdd}
 N 0 240 1060 240 {lab=vss}
 N 640 -200 640 -230 {lab=vdd}
@@ -48,7 +40,6 @@ N 760 -60 760 0 {lab=n1}
 N 940 -60 940 0 {lab=n1}
 N 1120 -60 1120 0 {lab=n1}
 N 1300 -60 1300 0 {lab=n1}
-N 580 -100 640 -100 {lab=n1}
 N 680 -200 760 -200 {lab=pg}
 N 760 -200 760 -140 {lab=pg}
 N 760 -140 800 -140 {lab=pg}
@@ -59,7 +50,6 @@ N 800 -100 1340 -100 {lab=pg}
 N 980 -30 980 -100 {lab=pg}
 N 1160 -30 1160 -100 {lab=pg}
 N 1340 -30 1340 -100 {lab=pg}
-N 1060 -100 1060 -120 {lab=pg}
 N 800 0 880 0 {lab=vss}
 N 980 0 1060 0 {lab=vss}
 N 1160 0 1240 0 {lab=vss}
@@ -71,7 +61,6 @@ N 1340 30 1340 80 {lab=rs}
 N 800 80 1340 80 {lab=rs}
 N 1060 80 1060 110 {lab=rs}
 N 1060 170 1060 240 {lab=vss}
-N 900 80 900 100 {lab=rs}
 N 80 -200 80 -230 {lab=vdd}
 N 80 -230 80 -320 {lab=vdd}
 N 80 -170 80 -30 {lab=sx}
@@ -80,7 +69,6 @@ N 80 30 80 240 {lab=vss}
 N 80 -100 300 -100 {lab=sx}
 N 300 -100 300 0 {lab=sx}
 N 300 0 320 0 {lab=sx}
-N 200 -100 200 -70 {lab=sx}
 N 360 0 360 30 {lab=vss}
 N 360 30 360 240 {lab=vss}
 N 360 -30 360 -130 {lab=pg}
@@ -91,7 +79,6 @@ N 1720 -230 1720 -320 {lab=vdd}
 N 1540 -170 1540 -120 {lab=ibias}
 N 1720 -170 1720 -120 {lab=ibias}
 N 1540 -120 1840 -120 {lab=ibias}
-N 1800 -120 1800 -90 {lab=ibias}
 C {opin.sym} 1840 -120 0 0 {name=p0 lab=ibias}
 C {iopin.sym} 0 -320 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 0 240 0 1 {name=p2 lab=vss}
@@ -118,16 +105,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 1 {name=M11 L=0.5 W=2 nf=1 mult=1 model=n
 C {lab_pin.sym} 120 0 0 1 {name=l9 lab=n1}
 C {sky130_fd_pr/nfet_01v8.sym} 340 0 0 0 {name=M12 L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905}
 C {lab_pin.sym} 360 -130 0 1 {name=l10 lab=pg}
-C {capa.sym} 580 -70 0 0 {name=Cw1 m=1 value=5f}
-C {lab_pin.sym} 580 -40 0 0 {name=l11 lab=vss}
-C {capa.sym} 1060 -150 2 0 {name=Cw2 m=1 value=5f}
-C {lab_pin.sym} 1060 -180 0 1 {name=l12 lab=vdd}
-C {capa.sym} 900 130 0 0 {name=Cw3 m=1 value=3f}
-C {lab_pin.sym} 900 160 0 0 {name=l13 lab=vss}
-C {capa.sym} 200 -40 0 0 {name=Cw4 m=1 value=1f}
-C {lab_pin.sym} 200 -10 0 1 {name=l14 lab=vss}
-C {capa.sym} 1800 -60 0 0 {name=Cw5 m=1 value=20f}
-C {lab_pin.sym} 1800 -30 0 0 {name=l15 lab=vss}
 C {lab_wire.sym} 720 -60 0 1 {name=l16 lab=n1}
 C {lab_wire.sym} 1240 -100 0 1 {name=l17 lab=pg}
 C {lab_wire.sym} 1240 80 0 1 {name=l18 lab=rs}

@@ -8,9 +8,11 @@ T {BOOST CAPACITOR AND ITS CHARGE PATH} 0 -540 0 0 0.3 0.3 {}
 T {TURN-ON PATH} 360 -540 0 0 0.3 0.3 {}
 T {TURN-OFF PATH} 760 -540 0 0 0.3 0.3 {}
 T {SAMPLING SWITCHES, SCALED 8:4:2:1:1} 1180 20 0 0 0.3 0.3 {}
-T {150 fF, five times the
-gate load, so the gate
-reaches vin + 0.83 vdd} 90 -240 0 1 0.2 0.2 {}
+T {230 fF, sized on the
+extracted cell: the gate
+reaches vin + 0.73 vdd,
+and Ron stays under 300
+ohm at ss, 1.62 V, 110 C} 90 -240 0 1 0.2 0.2 {}
 T {recharges the boost top to vdd
 in 13 cycles of hold; well on
 the boosted node} 200 -410 0 0 0.2 0.2 {}
@@ -47,14 +49,6 @@ constant as the
 T {2 units} 1530 245 0 0 0.2 0.2 {}
 T {1 unit} 1730 245 0 0 0.2 0.2 {}
 T {dummy unit} 1930 245 0 0 0.2 0.2 {}
-T {gate line along
-five switches} 975 149 0 0 0.2 0.2 {}
-T {boost top plate
-routing} 495 -231 0 0 0.2 0.2 {}
-T {boost bottom
-plate routing} 30 -30 0 1 0.2 0.2 {}
-T {input bus along
-the switches} 575 299 0 0 0.2 0.2 {}
 N 0 -460 100 -460 {lab=vdd}
 N 0 360 100 360 {lab=vss}
 N 100 -410 100 -460 {lab=vdd}
@@ -63,7 +57,6 @@ N 100 -350 100 -300 {lab=boost}
 N 100 -300 720 -300 {lab=boost}
 N 100 -300 100 -200 {lab=boost}
 N 100 -140 100 10 {lab=low}
-N 100 -60 40 -60 {lab=low}
 N 100 70 100 360 {lab=vss}
 N 100 40 100 70 {lab=vss}
 N 100 -40 560 -40 {lab=low}
@@ -84,7 +77,6 @@ N 420 40 520 40 {lab=vss}
 N 720 -270 720 -300 {lab=boost}
 N 720 -240 720 -270 {lab=boost}
 N 720 -210 720 80 {lab=gate}
-N 480 -300 480 -280 {lab=boost}
 N 860 -150 860 -180 {lab=gate}
 N 720 -180 860 -180 {lab=gate}
 N 860 -90 860 -30 {lab=mid}
@@ -92,9 +84,7 @@ N 860 -120 960 -120 {lab=vss}
 N 860 0 860 30 {lab=vss}
 N 860 30 860 50 {lab=vss}
 N 720 80 1880 80 {lab=gate}
-N 960 80 960 100 {lab=gate}
 N 200 230 1920 230 {lab=vin}
-N 560 230 560 250 {lab=vin}
 N 1080 80 1080 180 {lab=gate}
 N 1120 150 1120 120 {lab=b3}
 N 1120 210 1120 230 {lab=vin}
@@ -125,7 +115,7 @@ C {opin.sym} 1720 120 0 0 {name=p6 lab=b0}
 C {opin.sym} 1920 120 0 0 {name=p7 lab=bd}
 C {iopin.sym} 0 -460 0 1 {name=p8 lab=vdd}
 C {iopin.sym} 0 360 0 1 {name=p9 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -170 0 0 {name=C1 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -170 0 0 {name=C1 model=cap_mim_m3_1 W=10.5 L=10.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 80 -380 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}
 C {lab_pin.sym} 60 -380 0 0 {name=l1 lab=gate}
 C {sky130_fd_pr/nfet_01v8.sym} 80 40 0 0 {name=M2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
@@ -158,14 +148,6 @@ C {sky130_fd_pr/nfet_01v8.sym} 1700 180 2 1 {name=M13 L=0.15 W=0.5 nf=1 mult=1 m
 C {lab_pin.sym} 1820 180 0 1 {name=l17 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 180 2 1 {name=M14 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58}
 C {lab_pin.sym} 2020 180 0 1 {name=l18 lab=vss}
-C {capa.sym} 960 130 0 0 {name=Cw1 m=1 value=6f}
-C {lab_pin.sym} 960 160 0 0 {name=l19 lab=vss}
-C {capa.sym} 480 -250 0 0 {name=Cw2 m=1 value=2f}
-C {lab_pin.sym} 480 -220 0 0 {name=l20 lab=vss}
-C {capa.sym} 40 -30 0 0 {name=Cw3 m=1 value=2f}
-C {lab_pin.sym} 40 0 0 0 {name=l21 lab=vss}
-C {capa.sym} 560 280 0 0 {name=Cw4 m=1 value=4f}
-C {lab_pin.sym} 560 310 0 0 {name=l22 lab=vss}
 C {lab_wire.sym} 160 -300 0 1 {name=l23 lab=boost}
 C {lab_wire.sym} 200 -40 0 1 {name=l24 lab=low}
 C {lab_wire.sym} 420 -180 0 1 {name=l25 lab=pg}

@@ -23,13 +23,6 @@ T {matched to M5} 470 -215 0 0 0.2 0.2 {}
 T {matched to M6} 770 -95 0 1 0.2 0.2 {}
 T {clears qb when sb falls} 470 140 0 0 0.2 0.2 {}
 T {matched to M8} 770 140 0 1 0.2 0.2 {}
-T {wire estimate,
-route to the logic} 1165 115 0 1 0.2 0.2 {}
-T {wire estimate} 595 115 0 0 0.2 0.2 {}
-T {wire estimate} 315 15 0 0 0.2 0.2 {}
-T {wire estimate} 1445 15 0 1 0.2 0.2 {}
-T {wire estimate} 1165 -50 0 1 0.2 0.2 {}
-T {wire estimate} 595 -50 0 0 0.2 0.2 {}
 N 40 -280 1580 -280 {lab=vdd}
 N 40 260 1580 260 {lab=vss}
 N 40 -40 140 -40 {lab=sb}
@@ -43,13 +36,11 @@ N 180 -40 400 -40 {lab=s}
 N 400 -180 400 100 {lab=s}
 N 400 -180 420 -180 {lab=s}
 N 400 100 420 100 {lab=s}
-N 300 -40 300 -30 {lab=s}
 N 460 -180 460 -210 {lab=vdd}
 N 460 -210 460 -280 {lab=vdd}
 N 460 -150 460 -120 {lab=nqb}
 N 460 -120 780 -120 {lab=nqb}
 N 780 -120 780 -90 {lab=nqb}
-N 580 -120 580 -100 {lab=nqb}
 N 460 100 460 130 {lab=vss}
 N 460 130 460 260 {lab=vss}
 N 780 100 780 130 {lab=vss}
@@ -57,7 +48,6 @@ N 780 130 780 260 {lab=vss}
 N 780 -30 780 70 {lab=qb}
 N 460 70 460 40 {lab=qb}
 N 460 40 780 40 {lab=qb}
-N 580 40 580 70 {lab=qb}
 N 820 -60 840 -60 {lab=q}
 N 820 100 840 100 {lab=q}
 N 840 -60 840 200 {lab=q}
@@ -69,13 +59,11 @@ N 840 20 980 20 {lab=q}
 N 980 -30 980 70 {lab=q}
 N 1300 70 1300 40 {lab=q}
 N 980 40 1300 40 {lab=q}
-N 1180 40 1180 70 {lab=q}
 N 980 100 980 130 {lab=vss}
 N 980 130 980 260 {lab=vss}
 N 980 -120 980 -90 {lab=nq}
 N 980 -120 1300 -120 {lab=nq}
 N 1300 -150 1300 -120 {lab=nq}
-N 1180 -120 1180 -100 {lab=nq}
 N 1300 -180 1300 -210 {lab=vdd}
 N 1300 -210 1300 -280 {lab=vdd}
 N 1300 100 1300 130 {lab=vss}
@@ -84,7 +72,6 @@ N 1340 -180 1360 -180 {lab=r}
 N 1340 100 1360 100 {lab=r}
 N 1360 -180 1360 100 {lab=r}
 N 1360 -40 1580 -40 {lab=r}
-N 1460 -40 1460 -30 {lab=r}
 N 1580 -130 1580 30 {lab=r}
 N 1580 -160 1580 -190 {lab=vdd}
 N 1580 -190 1580 -280 {lab=vdd}
@@ -114,18 +101,6 @@ N 700 -60 780 -60 {lab=vdd}
 C {lab_pin.sym} 700 -60 0 0 {name=l2 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 440 100 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}
 C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 1 {name=M12 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}
-C {capa.sym} 1180 100 0 1 {name=Cw1 m=1 value=10f}
-C {lab_pin.sym} 1180 130 0 1 {name=l3 lab=vss}
-C {capa.sym} 580 100 0 0 {name=Cw2 m=1 value=2f}
-C {lab_pin.sym} 580 130 0 0 {name=l4 lab=vss}
-C {capa.sym} 300 0 0 0 {name=Cw3 m=1 value=1f}
-C {lab_pin.sym} 300 30 0 0 {name=l5 lab=vss}
-C {capa.sym} 1460 0 0 1 {name=Cw4 m=1 value=1f}
-C {lab_pin.sym} 1460 30 0 1 {name=l6 lab=vss}
-C {capa.sym} 1180 -70 0 1 {name=Cw5 m=1 value=0.5f}
-C {lab_pin.sym} 1180 -40 0 1 {name=l7 lab=vss}
-C {capa.sym} 580 -70 0 0 {name=Cw6 m=1 value=0.5f}
-C {lab_pin.sym} 580 -40 0 0 {name=l8 lab=vss}
 C {lab_wire.sym} 260 -40 0 1 {name=l9 lab=s}
 C {lab_wire.sym} 1500 -40 0 0 {name=l10 lab=r}
 C {lab_wire.sym} 680 -120 0 1 {name=l11 lab=nqb}

@@ -26,13 +26,6 @@ T {precharges the pair's drain
 to remove memory of the
 last decision} 90 -80 0 0 0.2 0.2 {}
 T {matched to M10} 1310 -76 0 1 0.2 0.2 {}
-T {wire estimate,
-output to latch} 1145 -11 0 1 0.2 0.2 {}
-T {wire estimate,
-output to latch} 255 -11 0 0 0.2 0.2 {}
-T {wire estimate} 1045 109 0 1 0.2 0.2 {}
-T {wire estimate} 355 109 0 0 0.2 0.2 {}
-T {wire estimate} 855 269 0 0 0.2 0.2 {}
 N -40 -260 1320 -260 {lab=vdd}
 N -40 320 700 320 {lab=vss}
 N 80 -20 80 -50 {lab=vdd}
@@ -44,20 +37,17 @@ N 280 -190 280 -260 {lab=vdd}
 N 280 -130 280 -90 {lab=outn}
 N 200 -90 520 -90 {lab=outn}
 N 520 -90 820 -90 {lab=outn}
-N 240 -90 240 -60 {lab=outn}
 N 520 -160 520 -190 {lab=vdd}
 N 520 -190 520 -260 {lab=vdd}
 N 520 -130 520 -50 {lab=outn}
 N 420 -20 520 -20 {lab=vss}
 N 520 10 520 110 {lab=dn}
-N 340 40 340 60 {lab=dn}
 N 520 140 620 140 {lab=vss}
 N -40 140 480 140 {lab=inp}
 N 520 170 520 200 {lab=tail}
 N 520 200 880 200 {lab=tail}
 N 700 230 700 260 {lab=vss}
 N 700 260 700 320 {lab=vss}
-N 840 200 840 220 {lab=tail}
 N 560 -160 580 -160 {lab=outp}
 N 560 -20 580 -20 {lab=outp}
 N 580 -160 580 -20 {lab=outp}
@@ -69,11 +59,9 @@ N 880 -160 880 -190 {lab=vdd}
 N 880 -190 880 -260 {lab=vdd}
 N 880 -130 880 -50 {lab=outp}
 N 880 -90 1200 -90 {lab=outp}
-N 1160 -90 1160 -60 {lab=outp}
 N 880 -20 980 -20 {lab=vss}
 N 880 10 880 110 {lab=dp}
 N 880 40 1320 40 {lab=dp}
-N 1060 40 1060 60 {lab=dp}
 N 780 140 880 140 {lab=vss}
 N 920 140 1440 140 {lab=inn}
 N 880 170 880 200 {lab=tail}
@@ -110,16 +98,6 @@ C {sky130_fd_pr/pfet_01v8.sym} 60 -20 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 model
 C {lab_pin.sym} 40 -20 0 0 {name=l8 lab=clk}
 C {sky130_fd_pr/pfet_01v8.sym} 1340 -20 0 1 {name=M11 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}
 C {lab_pin.sym} 1360 -20 0 1 {name=l9 lab=clk}
-C {capa.sym} 1160 -30 0 1 {name=Cw1 m=1 value=2f}
-C {lab_pin.sym} 1160 0 0 1 {name=l10 lab=vss}
-C {capa.sym} 240 -30 0 0 {name=Cw2 m=1 value=2f}
-C {lab_pin.sym} 240 0 0 0 {name=l11 lab=vss}
-C {capa.sym} 1060 90 0 1 {name=Cw3 m=1 value=1f}
-C {lab_pin.sym} 1060 120 0 1 {name=l12 lab=vss}
-C {capa.sym} 340 90 0 0 {name=Cw4 m=1 value=1f}
-C {lab_pin.sym} 340 120 0 0 {name=l13 lab=vss}
-C {capa.sym} 840 250 0 0 {name=Cw5 m=1 value=1f}
-C {lab_pin.sym} 840 280 0 0 {name=l14 lab=vss}
 C {lab_wire.sym} 160 40 0 1 {name=l15 lab=dn}
 C {lab_wire.sym} 1240 40 0 0 {name=l16 lab=dp}
 C {lab_wire.sym} 620 200 0 1 {name=l17 lab=tail}
