@@ -10,9 +10,6 @@ at ss_cold; 2 um keeps the
 T {shortest lvt PMOS in the kit;
 helps the NMOS near
 the top of the range} 680 20 0 0 0.2 0.2 {}
-T {wire estimate, driver side} 170 120 0 0 0.2 0.2 {}
-T {wire estimate,
-plate side} 875 0 0 0 0.2 0.2 {}
 N 220 -30 220 -80 {lab=a}
 N 220 -80 540 -80 {lab=a}
 N 540 -80 540 -30 {lab=a}
@@ -39,5 +36,3 @@ C {lab_pin.sym} 310 0 0 1 {name=l1 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 0 2 0 {name=M2 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
 N 450 0 540 0 {lab=vdd}
 C {lab_pin.sym} 450 0 0 0 {name=l2 lab=vdd}
-C {capa.sym} 860 -20 0 0 {name=Cw1 m=1 value=1f}
-C {capa.sym} 120 130 0 0 {name=Cw2 m=1 value=1f}
