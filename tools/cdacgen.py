@@ -7,7 +7,9 @@ ARRAYS = {
     #        plate-to-plate estimate of one unit in fF)
     "cdac1": (5.44, [8, 4, 2, 1], 30, 1.5, 3.05,
               "5.44 um square gives 62.5 fF with the fringe, so Ctot1 is 1.0 pF and kT/C is 0.1 mV"),
-    "cdac2": (1.43, [32, 16, 8, 4, 2, 1], 12, 0.3, 0.28,
+    # The stage-2 figures are from a trial route of b5 and b4 alone, drawn and extracted: 52 fF
+    # on b5 and 36 fF on b4 besides their units, and 0.43 fF between the plates of each unit.
+    "cdac2": (1.43, [32, 16, 8, 4, 2, 1], 12, 1.6, 0.43,
               "1.43 um square gives 5 fF with the fringe, so Ctot2 is 0.32 pF"),
 }
 
