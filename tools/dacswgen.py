@@ -7,10 +7,10 @@ from pathlib import Path
 # 3.5 ns DAC window at ss_cold. The vrefp switch is an lvt PMOS, because a standard PMOS has only
 # about 0.25 V of overdrive from a 1.2 V source at ss_cold.
 STAGES = {
-    "dacsw1": dict(weights=[8, 4, 2, 1], pmos=0.5, nmos=0.2, gate_n=0.75, gate_p=1.5, driver=0.25,
+    "dacsw1": dict(weights=[8, 4, 2, 1], pmos=0.5, nmos=0.2, gate_n=0.75, gate_p=1.5, driver=0.25, assist=0,
                    why="stage 1 within 10 mV of a 400 mV step in 3.5 ns at ss_cold on 62.5 fF units"),
-    "dacsw2": dict(weights=[32, 16, 8, 4, 2, 1], pmos=0.052, nmos=0.026, gate_n=0.09, gate_p=0.18, driver=0.03,
-                   why="stage 2 within 3 mV of a 400 mV step in 3.5 ns at ss_cold on 5 fF units"),
+    "dacsw2": dict(weights=[32, 16, 8, 4, 2, 1], pmos=0.122, nmos=0.026, gate_n=0.18, gate_p=0.36, driver=0.05,
+                   assist=0.05, why="stage 2 within 3 mV in 3.5 ns at ss_cold, and the comparator kick recovers alike through both reference gates"),
 }
 MIN_W = 0.42
 
@@ -32,7 +32,7 @@ def nand(name, out, first, second, wn):
             f"M{name}q {out} {second} vdd vdd pfet_01v8 W={round(2 * wn, 2)} L=0.15"]
 
 
-def bank(weights, pmos, nmos, gate_n, gate_p, driver, why):
+def bank(weights, pmos, nmos, gate_n, gate_p, driver, assist, why):
     bits = len(weights)
     ports = [f"in:up{k}" for k in reversed(range(bits))] + [f"in:dn{k}" for k in reversed(range(bits))] + ["in:trkd"]
     ports += [f"io:bp{k}" for k in reversed(range(bits))] + ["io:bpd"]
@@ -45,10 +45,15 @@ def bank(weights, pmos, nmos, gate_n, gate_p, driver, why):
         # p side: up goes to vrefp, dn to vrefn; n side the other way round
         lines.append(f"M{k}pu bp{k} upb{k} vrefp vdd pfet_01v8_lvt W={wp} L=0.35 ; {weight} units to vrefp, {why}")
         lines.append(f"M{k}pd bp{k} dnn{k} vrefn vss nfet_01v8 W={wn} L=0.15 ; {weight} units to vrefn, 1.2 V of gate drive from 0.4 V")
+        if assist:
+            lines.append(f"M{k}pa bp{k} upn{k} vrefp vss nfet_01v8_lvt W={width(assist, weight)} L=0.15 ; "
+                         "conducts only at a high supply, where the vrefn gate is strong too")
         lines.append(f"M{k}pmn bp{k} mid{k} vcm vss nfet_01v8_lvt W={gn} L=0.15 ; lvt vcm gate, mid-rail at ss_cold")
         lines.append(f"M{k}pmp bp{k} midb{k} vcm vdd pfet_01v8_lvt W={gp} L=0.35 ; twice the n width, shortest lvt PMOS")
         lines.append(f"M{k}nu bn{k} dnb{k} vrefp vdd pfet_01v8_lvt W={wp} L=0.35 ; mirror of the p side")
         lines.append(f"M{k}nd bn{k} upn{k} vrefn vss nfet_01v8 W={wn} L=0.15 ; mirror of the p side")
+        if assist:
+            lines.append(f"M{k}na bn{k} dnn{k} vrefp vss nfet_01v8_lvt W={width(assist, weight)} L=0.15 ; mirror of the p side")
         lines.append(f"M{k}nmn bn{k} mid{k} vcm vss nfet_01v8_lvt W={gn} L=0.15 ; mirror of the p side")
         lines.append(f"M{k}nmp bn{k} midb{k} vcm vdd pfet_01v8_lvt W={gp} L=0.35 ; mirror of the p side")
         # A reference gate opens only once both vcm gates are off (midn high), so the plate never
