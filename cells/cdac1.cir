@@ -16,14 +16,3 @@ C13 top b1 cap_mim_m3_1 W=5.44 L=5.44 ; unit 1 of 2 on b1
 C14 top b1 cap_mim_m3_1 W=5.44 L=5.44 ; unit 2 of 2 on b1
 C15 top b0 cap_mim_m3_1 W=5.44 L=5.44 ; unit 1 of 1 on b0
 C16 top bd cap_mim_m3_1 W=5.44 L=5.44 ; dummy unit, always at vcm outside sampling
-Cwt top vss 30f ; top-plate routing over the array, estimate
-Cwb3 b3 vss 12f ; metal3 bottom plate to substrate, estimate
-Cwb2 b2 vss 6f ; metal3 bottom plate to substrate, estimate
-Cwb1 b1 vss 3f ; metal3 bottom plate to substrate, estimate
-Cwb0 b0 vss 1.5f ; metal3 bottom plate to substrate, estimate
-Cwbd bd vss 1.5f ; metal3 bottom plate to substrate, estimate
-Cxb3 top b3 24.4f ; plate to plate beyond the MIM model, as extracted from a drawn unit
-Cxb2 top b2 12.2f ; plate to plate beyond the MIM model, as extracted from a drawn unit
-Cxb1 top b1 6.1f ; plate to plate beyond the MIM model, as extracted from a drawn unit
-Cxb0 top b0 3.05f ; plate to plate beyond the MIM model, as extracted from a drawn unit
-Cxbd top bd 3.05f ; plate to plate beyond the MIM model, as extracted from a drawn unit

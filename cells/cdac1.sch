@@ -76,47 +76,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=C16 model=cap_mim_m3_1 W=5.
 C {lab_pin.sym} 1200 370 0 1 {name=l15c0 lab=top}
 C {lab_pin.sym} 1200 430 0 1 {name=l15c1 lab=bd}
 T {dummy unit, always at vcm outside sampling} 1260 440 0 0 0.2 0.2 {}
-C {capa.sym} 1600 400 0 0 {name=Cwt m=1 value=30f}
-C {lab_pin.sym} 1600 370 0 1 {name=l16p lab=top}
-C {lab_pin.sym} 1600 430 0 1 {name=l16m lab=vss}
-T {top-plate routing over the array, estimate} 1660 440 0 0 0.2 0.2 {}
-C {capa.sym} 2000 400 0 0 {name=Cwb3 m=1 value=12f}
-C {lab_pin.sym} 2000 370 0 1 {name=l17p lab=b3}
-C {lab_pin.sym} 2000 430 0 1 {name=l17m lab=vss}
-T {metal3 bottom plate to substrate, estimate} 2060 440 0 0 0.2 0.2 {}
-C {capa.sym} 0 600 0 0 {name=Cwb2 m=1 value=6f}
-C {lab_pin.sym} 0 570 0 1 {name=l18p lab=b2}
-C {lab_pin.sym} 0 630 0 1 {name=l18m lab=vss}
-T {metal3 bottom plate to substrate, estimate} 60 640 0 0 0.2 0.2 {}
-C {capa.sym} 400 600 0 0 {name=Cwb1 m=1 value=3f}
-C {lab_pin.sym} 400 570 0 1 {name=l19p lab=b1}
-C {lab_pin.sym} 400 630 0 1 {name=l19m lab=vss}
-T {metal3 bottom plate to substrate, estimate} 460 640 0 0 0.2 0.2 {}
-C {capa.sym} 800 600 0 0 {name=Cwb0 m=1 value=1.5f}
-C {lab_pin.sym} 800 570 0 1 {name=l20p lab=b0}
-C {lab_pin.sym} 800 630 0 1 {name=l20m lab=vss}
-T {metal3 bottom plate to substrate, estimate} 860 640 0 0 0.2 0.2 {}
-C {capa.sym} 1200 600 0 0 {name=Cwbd m=1 value=1.5f}
-C {lab_pin.sym} 1200 570 0 1 {name=l21p lab=bd}
-C {lab_pin.sym} 1200 630 0 1 {name=l21m lab=vss}
-T {metal3 bottom plate to substrate, estimate} 1260 640 0 0 0.2 0.2 {}
-C {capa.sym} 1600 600 0 0 {name=Cxb3 m=1 value=24.4f}
-C {lab_pin.sym} 1600 570 0 1 {name=l22p lab=top}
-C {lab_pin.sym} 1600 630 0 1 {name=l22m lab=b3}
-T {plate to plate beyond the MIM model, as extracted from a drawn unit} 1660 640 0 0 0.2 0.2 {}
-C {capa.sym} 2000 600 0 0 {name=Cxb2 m=1 value=12.2f}
-C {lab_pin.sym} 2000 570 0 1 {name=l23p lab=top}
-C {lab_pin.sym} 2000 630 0 1 {name=l23m lab=b2}
-T {plate to plate beyond the MIM model, as extracted from a drawn unit} 2060 640 0 0 0.2 0.2 {}
-C {capa.sym} 0 800 0 0 {name=Cxb1 m=1 value=6.1f}
-C {lab_pin.sym} 0 770 0 1 {name=l24p lab=top}
-C {lab_pin.sym} 0 830 0 1 {name=l24m lab=b1}
-T {plate to plate beyond the MIM model, as extracted from a drawn unit} 60 840 0 0 0.2 0.2 {}
-C {capa.sym} 400 800 0 0 {name=Cxb0 m=1 value=3.05f}
-C {lab_pin.sym} 400 770 0 1 {name=l25p lab=top}
-C {lab_pin.sym} 400 830 0 1 {name=l25m lab=b0}
-T {plate to plate beyond the MIM model, as extracted from a drawn unit} 460 840 0 0 0.2 0.2 {}
-C {capa.sym} 800 800 0 0 {name=Cxbd m=1 value=3.05f}
-C {lab_pin.sym} 800 770 0 1 {name=l26p lab=top}
-C {lab_pin.sym} 800 830 0 1 {name=l26m lab=bd}
-T {plate to plate beyond the MIM model, as extracted from a drawn unit} 860 840 0 0 0.2 0.2 {}

@@ -64,18 +64,3 @@ C61 top b1 cap_mim_m3_1 W=1.43 L=1.43 ; unit 1 of 2 on b1
 C62 top b1 cap_mim_m3_1 W=1.43 L=1.43 ; unit 2 of 2 on b1
 C63 top b0 cap_mim_m3_1 W=1.43 L=1.43 ; unit 1 of 1 on b0
 C64 top bd cap_mim_m3_1 W=1.43 L=1.43 ; dummy unit, always at vcm outside sampling
-Cwt top vss 12f ; top-plate routing over the array, estimate
-Cwb5 b5 vss 51.2f ; metal3 bottom plate to substrate, estimate
-Cwb4 b4 vss 25.6f ; metal3 bottom plate to substrate, estimate
-Cwb3 b3 vss 12.8f ; metal3 bottom plate to substrate, estimate
-Cwb2 b2 vss 6.4f ; metal3 bottom plate to substrate, estimate
-Cwb1 b1 vss 3.2f ; metal3 bottom plate to substrate, estimate
-Cwb0 b0 vss 1.6f ; metal3 bottom plate to substrate, estimate
-Cwbd bd vss 1.6f ; metal3 bottom plate to substrate, estimate
-Cxb5 top b5 13.76f ; plate to plate beyond the MIM model, as extracted from a drawn unit
-Cxb4 top b4 6.88f ; plate to plate beyond the MIM model, as extracted from a drawn unit
-Cxb3 top b3 3.44f ; plate to plate beyond the MIM model, as extracted from a drawn unit
-Cxb2 top b2 1.72f ; plate to plate beyond the MIM model, as extracted from a drawn unit
-Cxb1 top b1 0.86f ; plate to plate beyond the MIM model, as extracted from a drawn unit
-Cxb0 top b0 0.43f ; plate to plate beyond the MIM model, as extracted from a drawn unit
-Cxbd top bd 0.43f ; plate to plate beyond the MIM model, as extracted from a drawn unit

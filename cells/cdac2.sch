@@ -270,63 +270,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2000 0 0 {name=C64 model=cap_mim_m3_1 W=1
 C {lab_pin.sym} 1200 1970 0 1 {name=l63c0 lab=top}
 C {lab_pin.sym} 1200 2030 0 1 {name=l63c1 lab=bd}
 T {dummy unit, always at vcm outside sampling} 1260 2040 0 0 0.2 0.2 {}
-C {capa.sym} 1600 2000 0 0 {name=Cwt m=1 value=12f}
-C {lab_pin.sym} 1600 1970 0 1 {name=l64p lab=top}
-C {lab_pin.sym} 1600 2030 0 1 {name=l64m lab=vss}
-T {top-plate routing over the array, estimate} 1660 2040 0 0 0.2 0.2 {}
-C {capa.sym} 2000 2000 0 0 {name=Cwb5 m=1 value=51.2f}
-C {lab_pin.sym} 2000 1970 0 1 {name=l65p lab=b5}
-C {lab_pin.sym} 2000 2030 0 1 {name=l65m lab=vss}
-T {metal3 bottom plate to substrate, estimate} 2060 2040 0 0 0.2 0.2 {}
-C {capa.sym} 0 2200 0 0 {name=Cwb4 m=1 value=25.6f}
-C {lab_pin.sym} 0 2170 0 1 {name=l66p lab=b4}
-C {lab_pin.sym} 0 2230 0 1 {name=l66m lab=vss}
-T {metal3 bottom plate to substrate, estimate} 60 2240 0 0 0.2 0.2 {}
-C {capa.sym} 400 2200 0 0 {name=Cwb3 m=1 value=12.8f}
-C {lab_pin.sym} 400 2170 0 1 {name=l67p lab=b3}
-C {lab_pin.sym} 400 2230 0 1 {name=l67m lab=vss}
-T {metal3 bottom plate to substrate, estimate} 460 2240 0 0 0.2 0.2 {}
-C {capa.sym} 800 2200 0 0 {name=Cwb2 m=1 value=6.4f}
-C {lab_pin.sym} 800 2170 0 1 {name=l68p lab=b2}
-C {lab_pin.sym} 800 2230 0 1 {name=l68m lab=vss}
-T {metal3 bottom plate to substrate, estimate} 860 2240 0 0 0.2 0.2 {}
-C {capa.sym} 1200 2200 0 0 {name=Cwb1 m=1 value=3.2f}
-C {lab_pin.sym} 1200 2170 0 1 {name=l69p lab=b1}
-C {lab_pin.sym} 1200 2230 0 1 {name=l69m lab=vss}
-T {metal3 bottom plate to substrate, estimate} 1260 2240 0 0 0.2 0.2 {}
-C {capa.sym} 1600 2200 0 0 {name=Cwb0 m=1 value=1.6f}
-C {lab_pin.sym} 1600 2170 0 1 {name=l70p lab=b0}
-C {lab_pin.sym} 1600 2230 0 1 {name=l70m lab=vss}
-T {metal3 bottom plate to substrate, estimate} 1660 2240 0 0 0.2 0.2 {}
-C {capa.sym} 2000 2200 0 0 {name=Cwbd m=1 value=1.6f}
-C {lab_pin.sym} 2000 2170 0 1 {name=l71p lab=bd}
-C {lab_pin.sym} 2000 2230 0 1 {name=l71m lab=vss}
-T {metal3 bottom plate to substrate, estimate} 2060 2240 0 0 0.2 0.2 {}
-C {capa.sym} 0 2400 0 0 {name=Cxb5 m=1 value=13.76f}
-C {lab_pin.sym} 0 2370 0 1 {name=l72p lab=top}
-C {lab_pin.sym} 0 2430 0 1 {name=l72m lab=b5}
-T {plate to plate beyond the MIM model, as extracted from a drawn unit} 60 2440 0 0 0.2 0.2 {}
-C {capa.sym} 400 2400 0 0 {name=Cxb4 m=1 value=6.88f}
-C {lab_pin.sym} 400 2370 0 1 {name=l73p lab=top}
-C {lab_pin.sym} 400 2430 0 1 {name=l73m lab=b4}
-T {plate to plate beyond the MIM model, as extracted from a drawn unit} 460 2440 0 0 0.2 0.2 {}
-C {capa.sym} 800 2400 0 0 {name=Cxb3 m=1 value=3.44f}
-C {lab_pin.sym} 800 2370 0 1 {name=l74p lab=top}
-C {lab_pin.sym} 800 2430 0 1 {name=l74m lab=b3}
-T {plate to plate beyond the MIM model, as extracted from a drawn unit} 860 2440 0 0 0.2 0.2 {}
-C {capa.sym} 1200 2400 0 0 {name=Cxb2 m=1 value=1.72f}
-C {lab_pin.sym} 1200 2370 0 1 {name=l75p lab=top}
-C {lab_pin.sym} 1200 2430 0 1 {name=l75m lab=b2}
-T {plate to plate beyond the MIM model, as extracted from a drawn unit} 1260 2440 0 0 0.2 0.2 {}
-C {capa.sym} 1600 2400 0 0 {name=Cxb1 m=1 value=0.86f}
-C {lab_pin.sym} 1600 2370 0 1 {name=l76p lab=top}
-C {lab_pin.sym} 1600 2430 0 1 {name=l76m lab=b1}
-T {plate to plate beyond the MIM model, as extracted from a drawn unit} 1660 2440 0 0 0.2 0.2 {}
-C {capa.sym} 2000 2400 0 0 {name=Cxb0 m=1 value=0.43f}
-C {lab_pin.sym} 2000 2370 0 1 {name=l77p lab=top}
-C {lab_pin.sym} 2000 2430 0 1 {name=l77m lab=b0}
-T {plate to plate beyond the MIM model, as extracted from a drawn unit} 2060 2440 0 0 0.2 0.2 {}
-C {capa.sym} 0 2600 0 0 {name=Cxbd m=1 value=0.43f}
-C {lab_pin.sym} 0 2570 0 1 {name=l78p lab=top}
-C {lab_pin.sym} 0 2630 0 1 {name=l78m lab=bd}
-T {plate to plate beyond the MIM model, as extracted from a drawn unit} 60 2640 0 0 0.2 0.2 {}
