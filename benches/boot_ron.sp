@@ -14,7 +14,8 @@ vtrkb trkb_s 0 pulse({vdd} 0 50n 100p 100p 400n 1u)
 rtrkb trkb_s trkb 50
 vin vin_s 0 pwl(0 0.4 100n 0.4 400n 1.2)
 rin vin_s vin 50
-xboot vin trk trkb b3 b2 b1 b0 bd vdd 0 bootstrap
+* The dummies' input is the other side's, which the differential input holds at vcm on average.
+xboot vin trk trkb b3 b2 b1 b0 bd vdd 0 vcm bootstrap
 xdac top b3 b2 b1 b0 bd 0 cdac1
 ctop top 0 30f
 iload b3 0 100u
@@ -32,7 +33,7 @@ vstrkb strkb_s 0 pulse({vdd} 0 150n 100p 100p 65n 200n)
 rstrkb strkb_s strkb 50
 vsin sin_s 0 pulse(0.4 1.2 250n 100p 100p 200n 400n)
 rsin sin_s sin 50
-xsboot sin strk strkb sb3 sb2 sb1 sb0 sbd vdd 0 bootstrap
+xsboot sin strk strkb sb3 sb2 sb1 sb0 sbd vdd 0 vcm bootstrap
 xsdac stop sb3 sb2 sb1 sb0 sbd 0 cdac1
 cstop stop 0 30f
 rstop stop vcm 1g

@@ -176,3 +176,30 @@ node at ss_cold} 1440 -200 0 0 0.2 0.2 {}
 T {M2 lets go once the
 cascode node follows
 the gate up} 1440 -70 0 0 0.2 0.2 {}
+C {ipin.sym} 200 270 0 0 {name=p10 lab=vinx}
+T {dummies from the other input, off, so that a step of the input while holding reaches both sides' plates alike} 1060 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 520 0 0 {name=MX10 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725}
+C {lab_pin.sym} 1120 490 0 1 {name=l40 lab=vinx}
+C {lab_pin.sym} 1080 520 0 0 {name=l41 lab=vss}
+C {lab_pin.sym} 1120 550 0 1 {name=l42 lab=b3}
+C {lab_pin.sym} 1120 520 0 1 {name=l43 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 520 0 0 {name=MX11 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145}
+C {lab_pin.sym} 1320 490 0 1 {name=l44 lab=vinx}
+C {lab_pin.sym} 1280 520 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} 1320 550 0 1 {name=l46 lab=b2}
+C {lab_pin.sym} 1320 520 0 1 {name=l47 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 520 0 0 {name=MX12 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29}
+C {lab_pin.sym} 1520 490 0 1 {name=l48 lab=vinx}
+C {lab_pin.sym} 1480 520 0 0 {name=l49 lab=vss}
+C {lab_pin.sym} 1520 550 0 1 {name=l50 lab=b1}
+C {lab_pin.sym} 1520 520 0 1 {name=l51 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 520 0 0 {name=MX13 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58}
+C {lab_pin.sym} 1720 490 0 1 {name=l52 lab=vinx}
+C {lab_pin.sym} 1680 520 0 0 {name=l53 lab=vss}
+C {lab_pin.sym} 1720 550 0 1 {name=l54 lab=b0}
+C {lab_pin.sym} 1720 520 0 1 {name=l55 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 520 0 0 {name=MX14 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58}
+C {lab_pin.sym} 1920 490 0 1 {name=l56 lab=vinx}
+C {lab_pin.sym} 1880 520 0 0 {name=l57 lab=vss}
+C {lab_pin.sym} 1920 550 0 1 {name=l58 lab=bd}
+C {lab_pin.sym} 1920 520 0 1 {name=l59 lab=vss}

@@ -18,24 +18,35 @@ set row {
     M16 pfet_01v8      0.42 {rel mid vdd vdd}
     M9  nfet_01v8      2    {mid trkb vss vss}
     M8  nfet_01v8_lvt  2    {gate vdd mid vss}
-    M10 nfet_01v8      4    {vin gate b3 vss}
-    M11 nfet_01v8      2    {vin gate b2 vss}
-    M12 nfet_01v8      1    {vin gate b1 vss}
-    M13 nfet_01v8      0.5  {vin gate b0 vss}
-    M14 nfet_01v8      0.5  {vin gate bd vss}
+    M10  nfet_01v8     4    {vin gate b3 vss}
+    MX10 nfet_01v8     4    {vinx vss b3 vss}
+    MX11 nfet_01v8     2    {vinx vss b2 vss}
+    M11  nfet_01v8     2    {vin gate b2 vss}
+    M12  nfet_01v8     1    {vin gate b1 vss}
+    MX12 nfet_01v8     1    {vinx vss b1 vss}
+    MX13 nfet_01v8     0.5  {vinx vss b0 vss}
+    M13  nfet_01v8     0.5  {vin gate b0 vss}
+    M14  nfet_01v8     0.5  {vin gate bd vss}
+    MX14 nfet_01v8     0.5  {vinx vss bd vss}
 }
+
+# Each switch and its off dummy from the other input share their plate's column, and the devices that
+# carry the source on their right are listed here. An input riser then stands beside the other
+# input's and never beside a plate's, and a step of the input while holding reaches both sides'
+# plates alike.
+set flipped {M10 MX11 M12 MX13 M14}
 
 # Body groups: net, first and last device. Each group has its own rail.
-set groups {boost M1 M3 vss M5 M15 vdd M16 M16 vss M9 M14}
+set groups {boost M1 M3 vss M5 M15 vdd M16 M16 vss M9 MX14}
 
 # Metal4 track of each net, counted up from the row. The gate is lowest, so that its risers stay short.
-# The input runs on top, beside vdd only, because beside the gate it added 4 fF to the boosted node and
-# beside rel a step of the input while holding lifted rel 90 mV over vdd.
+# The inputs run on top, beside vdd and each other, because beside the gate the input added 4 fF to the
+# boosted node and beside rel a step of the input while holding lifted rel 90 mV over vdd.
 set tracks {
     gate 0  boost 1  trk 1  b3 1  b2 1  b1 1  b0 1  bd 1  low 2
-    pg 3  rel 3  trkb 3  vss 4  mid 5  vdd 6  vin 7
+    pg 3  rel 3  trkb 3  vss 4  mid 5  vdd 6  vin 7  vinx 8
 }
-set ports {vin trk trkb b3 b2 b1 b0 bd vdd vss}
+set ports {vin trk trkb b3 b2 b1 b0 bd vdd vss vinx}
 set probes {gate boost low mid pg rel}
 
 set pitch 2.25        ;# device columns
@@ -98,7 +109,8 @@ foreach {name model w terms} $row {
     dict set centre $name $x
 
     # Source and drain stripes step out to their columns on metal2.
-    foreach net [list $source $drain] side {-1 1} {
+    set sides [expr {$name in $flipped ? {1 -1} : {-1 1}}]
+    foreach net [list $source $drain] side $sides {
         set xs [expr {$x + $side * 0.22}]
         set xc [expr {$x + $side * $col}]
         centred metal1 $xs -0.165 0.26 0.33

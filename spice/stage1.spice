@@ -2,8 +2,8 @@
 .subckt stage1 vinp vinn topp topn up3 up2 up1 up0 dn3 dn2 dn1 dn0 smp smpb trkd top topb ck dec vrefp vrefn vcm vdd vss
 
 * SAMPLING
-xbootp vinp smp smpb bp3 bp2 bp1 bp0 bpd vdd vss bootstrap
-xbootn vinn smp smpb bn3 bn2 bn1 bn0 bnd vdd vss bootstrap
+xbootp vinp smp smpb bp3 bp2 bp1 bp0 bpd vdd vss vinn bootstrap
+xbootn vinn smp smpb bn3 bn2 bn1 bn0 bnd vdd vss vinp bootstrap
 * Four top-plate gates a side. With one, 55 ns of tracking left about 0.1% of the bottom plates'
 * jump on the 1.3 pF top plate at ss_cold, which the next residue carried.
 xtopp1 topp vcm top topb vdd vss tgate
@@ -24,5 +24,11 @@ xsw up3 up2 up1 up0 dn3 dn2 dn1 dn0 trkd bp3 bp2 bp1 bp0 bpd bn3 bn2 bn1 bn0 bnd
 * A residue above the DAC leaves topp below topn, so the n plate drives the positive input.
 xcmp ck topn topp outp outn vdd vss strongarm
 xlatch outn outp dec decb vdd vss srlatch
-cwdec dec vss 5f
+
+* WIRE ESTIMATES BETWEEN THE DRAWN CELLS
+cwdec dec vss 15f
+cwoutp outp vss 2f
+cwoutn outn vss 2f
+cwtopp topp vss 4f
+cwtopn topn vss 4f
 .ends stage1
