@@ -33,7 +33,8 @@ build/cells/%.spice: cells/%.sch
 # Magic reports an error in a script without failing, so the rule checks that the GDS was written.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/resamp.gds
+DRAWN := resamp bias tgate strongarm srlatch bootstrap cdac1 cdac2
+layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout

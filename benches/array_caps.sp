@@ -24,11 +24,15 @@ xc2 t2 b25 b24 b23 b22 b21 b20 b2d 0 cdac2
 
 .control
 let omega = 2 * pi * 1e6
+let caps = vector(13)
+let k = 0
 foreach plate vb13 vb12 vb11 vb10 vb1d vt1
   alter $plate acmag=1
   ac lin 1 1meg 1meg
   let c = abs(imag(i(vt1))) / omega * 1e15
   echo "c1_$plate = $&c"
+  let caps[k] = c
+  let k = k + 1
   alter $plate acmag=0
   destroy all
 end
@@ -37,8 +41,15 @@ foreach plate vb25 vb24 vb23 vb22 vb21 vb20 vb2d vt2
   ac lin 1 1meg 1meg
   let c = abs(imag(i(vt2))) / omega * 1e15
   echo "c2_$plate = $&c"
+  let caps[k] = c
+  let k = k + 1
   alter $plate acmag=0
   destroy all
 end
+* Each array's largest capacitor against half the sum of its bottom plates, 1 when matched.
+let msb1 = 2 * caps[0] / (caps[0] + caps[1] + caps[2] + caps[3] + caps[4])
+let msb2 = 2 * caps[6] / (caps[6] + caps[7] + caps[8] + caps[9] + caps[10] + caps[11] + caps[12])
+echo "c1_msb_ratio = $&msb1"
+echo "c2_msb_ratio = $&msb2"
 .endc
 .end

@@ -23,4 +23,7 @@ cwsump sump vss 10f
 cwsumn sumn vss 10f
 cwresp resp vss 15f
 cwresn resn vss 15f
+cwbias ibias vss 20f
+cwvinp vinp vss 4f
+cwvinn vinn vss 4f
 .ends core

@@ -28,5 +28,13 @@ xsw up5 up4 up3 up2 up1 up0 dn5 dn4 dn3 dn2 dn1 dn0 trkd bp5 bp4 bp3 bp2 bp1 bp0
 * DECISION
 xcmp ck topn topp outp outn vdd vss strongarm
 xlatch outn outp dec decb vdd vss srlatch
-cwdec dec vss 5f
+
+* WIRE ESTIMATES BETWEEN THE DRAWN CELLS
+cwdec dec vss 15f
+cwoutp outp vss 2f
+cwoutn outn vss 2f
+cwampp ampp vss 7f
+cwampn ampn vss 7f
+cwtopp topp vss 1f
+cwtopn topn vss 1f
 .ends stage2
