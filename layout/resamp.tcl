@@ -40,10 +40,10 @@ set devices {
     MS6  pfet_01v8_lvt  4     0.35  1   {sn rstb outn}
     MS7  nfet_01v8_lvt  2     0.15  1   {sn amp outn}
     MS8  pfet_01v8_lvt  4     0.35  1   {sn ampb outn}
-    CF1  cap_mim_m3_1   5.44  5.44  1   {fp bp}
-    CF2  cap_mim_m3_1   5.44  5.44  1   {fp bp}
-    CF3  cap_mim_m3_1   5.44  5.44  1   {fn bn}
-    CF4  cap_mim_m3_1   5.44  5.44  1   {fn bn}
+    CF1  cap_mim_m3_1   5.37  5.37  1   {fp bp}
+    CF2  cap_mim_m3_1   5.37  5.37  1   {fp bp}
+    CF3  cap_mim_m3_1   5.37  5.37  1   {fn bn}
+    CF4  cap_mim_m3_1   5.37  5.37  1   {fn bn}
     MF1  nfet_01v8_lvt  4     0.15  2   {fp amp inp}
     MF2  pfet_01v8_lvt  8     0.35  2   {fp ampb inp}
     MF3  nfet_01v8_lvt  4     0.15  2   {fn amp inn}
@@ -158,6 +158,7 @@ proc place {cell x y {orient ""}} {
 set gate_layer {nfet_01v8 nfet nfet_01v8_lvt nfetlvt pfet_01v8 pfet pfet_01v8_lvt pfetlvt}
 set channel {}
 set reach {}
+set stripped {}
 
 proc devcell {cell model params} {
     global top gate_layer channel reach
@@ -490,6 +491,19 @@ proc cap_block {name cx base side} {
     dict with dev $name {}
     set cy [expr {$base + $l / 2.0}]
     set cell [devcell resamp_$name cap_mim_m3_1 [list w $w l $l]]
+    # The generator's metal4 strip on the bottom plate stands beside the top plate's metal4 and adds
+    # to the capacitor what an array unit does not have; it goes, and the plate is reached on metal3.
+    if {![dict exists $::stripped $cell]} {
+        load $cell
+        set x1 [expr {$w / 2.0 + 0.38}]
+        set x2 [expr {$w / 2.0 + 0.93}]
+        box values ${x1}um [expr {-$l / 2.0 - 0.2}]um ${x2}um [expr {$l / 2.0 + 0.2}]um
+        erase metal4
+        erase via3
+        paint metal3
+        load $::top
+        dict set ::stripped $cell 1
+    }
     place $cell $cx $cy [expr {$side > 0 ? "h" : ""}]
     set dir [expr {$side > 0 ? -1 : 1}]
     set xt [expr {$cx - $dir * ($w / 2.0 + 0.13)}]
