@@ -194,6 +194,11 @@ NOISE_NOTE = ("note: the noise is an estimate from .noise, because ngspice has n
               "and its devices are silent in transient")
 
 
+def stage_gain(values):
+    """The inter-stage gain that the stage-2 decisions see: the amplifier's gain over the DAC's scale."""
+    return values["gain"] / values["dac2_scale"]
+
+
 def show(values):
     for name in MODEL_FIGURES:
         print(f"{name} = {values[name]:.6g}")
@@ -213,6 +218,7 @@ def ramp_inputs():
 def model_sndr(folder, header, netlist):
     values = parameters(folder, blocks(folder, header, netlist))
     show(values)
+    print(f"stage_gain = {stage_gain(values):.6g}")
 
     codes = run_model(folder, "sine", sine_inputs(), values, noise=True)
     sndr, level = spectrum.sndr(codes, SINE_BIN)

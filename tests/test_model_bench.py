@@ -194,3 +194,7 @@ def test_dc_fails_on_a_missing_code(tmp_path, monkeypatch, capsys):
     converter(tmp_path, monkeypatch, [512] * 7)
     with pytest.raises(ValueError):
         model_bench.dc(tmp_path, "h", "n")
+
+
+def test_stage_gain_is_gain_over_scale():
+    assert model_bench.stage_gain({"gain": 7.84, "dac2_scale": 0.98}) == pytest.approx(8.0)
