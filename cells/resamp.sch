@@ -99,8 +99,8 @@ T {Cf reset, small for
 little charge injection} -450 1136 0 1 0.2 0.2 {}
 T {Cf reset} -270 1134 0 0 0.2 0.2 {}
 T {Cf unit 1 of 2, top plate
-on the summing side; 5.37 um,
-2.3% under a stage-1 unit, so that
+on the summing side; 5.39 um,
+1.8% under a stage-1 unit, so that
 the extracted G over the stage-2
 scale is 8 at every corner} -40 990 0 0 0.2 0.2 {}
 T {Cf unit 2 of 2} 140 1043 0 0 0.2 0.2 {}
@@ -459,10 +459,10 @@ C {lab_pin.sym} -440 300 0 0 {name=l70 lab=ampb}
 C {lab_pin.sym} -300 300 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} -1120 250 0 0 {name=l72 lab=outn}
 C {lab_pin.sym} 1140 250 0 1 {name=l73 lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -40 1090 0 0 {name=CF1 model=cap_mim_m3_1 W=5.37 L=5.37 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 140 1090 0 0 {name=CF2 model=cap_mim_m3_1 W=5.37 L=5.37 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -40 1490 0 0 {name=CF3 model=cap_mim_m3_1 W=5.37 L=5.37 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 140 1490 0 0 {name=CF4 model=cap_mim_m3_1 W=5.37 L=5.37 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -40 1090 0 0 {name=CF1 model=cap_mim_m3_1 W=5.39 L=5.39 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 1090 0 0 {name=CF2 model=cap_mim_m3_1 W=5.39 L=5.39 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -40 1490 0 0 {name=CF3 model=cap_mim_m3_1 W=5.39 L=5.39 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 140 1490 0 0 {name=CF4 model=cap_mim_m3_1 W=5.39 L=5.39 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -900 1110 0 1 {name=MF1 L=0.15 W=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725}
 C {lab_pin.sym} -880 1110 0 1 {name=l74 lab=amp}
 C {lab_pin.sym} -1020 1110 0 0 {name=l75 lab=vss}

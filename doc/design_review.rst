@@ -8,8 +8,9 @@ second reading of the plan added the cases S1 and S2. The first converter was th
 netlists, benches and scripts (C1 to C9), and the plan's sections on the model, the test mode and the
 logic were read again (P1 to P7). Building the model found M1. The drawn amplifier, the model and the
 logic were then reviewed with a timed clean-clone run, together with the plan for drawing the other
-cells (T1 to T7, V1 to V5). Findings whose fix is not built yet say so, and each has its row in
-signoff/pending.
+cells (T1 to T7, V1 to V5). Drawing bias, tgate, the comparator, the bootstrap and both arrays
+answered T3, T5, V2, V3 and V4 and found D1. Findings whose fix is not built yet say so, and each has
+its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -283,17 +284,24 @@ signoff/pending.
      - resamp's settling item was listed as a fault of the command, while signoff gives a verdict on
        the schematic by its own rule as long as a cell of the bench is undrawn.
      - minor
-     - signoff/analog.toml holds the locked pm_dm and pm_cm on amp_loop, with resamp drawn and bias,
-       tgate, cdac1 and cdac2 listed without a layout. Their extracted items wait in signoff/pending,
-       naming those cells, with no 'tool:' reason. The settling row is judged in
-       signoff/kobsar.toml on the extracted amplifier.
+     - signoff/analog.toml holds the locked pm_dm and pm_cm on amp_loop. While bias, tgate, cdac1
+       and cdac2 were undrawn their extracted items waited in signoff/pending with no 'tool:' reason;
+       with every cell of amp_loop drawn both rows are judged on the extraction and the items are
+       gone. The settling row is judged in signoff/kobsar.toml on the extracted amplifier.
      - signoff/analog.toml at three corners in CI.
    * - T3
      - On the extraction the amplifier is 2.1 to 2.6% short and stage 2 reads its DAC 1.7 to 2.3%
        small; the product is right only by their cancellation.
      - major
-     - Not built yet: find the stage-2 mechanism, shield the summing nodes and mend both together.
-     - Pending rows gain-ratio and kobsar:spec:amp_gain_error.
+     - The stage-2 error is the comparator's common-mode kick recovering through a weaker vrefp PMOS
+       than vrefn NMOS on the b5 plates (doc/notes/stage2-dac-scale.md, benches/dac2_kick.sp). The
+       vrefp gate is 2.35 times wider with an lvt NMOS beside it, and the vcm gates twice as wide,
+       which puts dac2_scale within 0.5% of 1. Cf's bottom-plate metal4 strip is erased and Cf is
+       sized on the extraction (5.39 um units, doc/notes/resamp-cf-sizing.md). The summing nodes rise
+       in metal2 under a metal3 sheet held at vcm, which took their coupling to the output tracks from
+       0.96 to 0.25 fF a side; amp_step gives +0.27 to +0.49% at the three corners.
+     - Own row gain_ratio on model_sndr's stage_gain at every corner; amp_gain_error;
+       ``make gain-corners`` (doc/gain_corners.md).
    * - T4
      - The model has no sampling term, so its SNDR is the same at 118 kHz and near Nyquist.
      - major
@@ -303,8 +311,12 @@ signoff/pending.
    * - T5
      - boot_stress is 2.05 V at ff_hot and 2.04 to 2.06 V at two crossings after four tries.
      - minor
-     - Not built yet: set the boosted gate by the capacitor ratio.
-     - Pending rows kobsar:spec:boot_stress and crossing-boot-stress.
+     - Tried on the drawn cell: the boosted gate sits 1.44 V over the input at ff_hot, well under
+       1.9 V, and a smaller boost capacitor (try 5) left 2.03 V while raising boot_ron. The excess is
+       edge overshoot on nodes held at a rail, not the boosted gate. Seven tries are recorded in
+       doc/notes/bootstrap-release.md, the best 2.06 V.
+     - boot_ron and boot_stress at every corner, and the crossing run; pending rows
+       kobsar:spec:boot_stress and crossing-boot-stress.
    * - T6
      - stage1 read its DAC error at fixed times before the delayed strobe (6.55 mV at ss_cold against
        0.91 mV at the strobe in dac1_settle), the phase bench drove its inputs with the old 0.6, 0.45
@@ -332,14 +344,19 @@ signoff/pending.
      - Mending the stage-2 scale alone leaves the amplifier 2.62% short at ff_hot, and SNDR falls to
        about 55.4 dB.
      - major
-     - Not built yet: both gain errors mended in one change, with a row on G over the stage-2 scale.
-     - Pending row gain-ratio.
+     - Both mended in one change (T3): the stage-2 scale within 0.5% of 1, and Cf sized so that
+       G over the scale is 8 with the corners split about it.
+     - Own row gain_ratio (7.944 to 8.056) on model_sndr's stage_gain at every corner; sndr.
    * - V3
      - Drawn cdac2 routing adds 22 to 44 fF to the MSB's 190 fF, and dac2_settle at ss_cold would
        rise from 2.15 mV to 3.7 to 5.6 mV.
      - major
-     - Not built yet: a trial route of the two largest bits before cdac2 is drawn.
-     - Pending row cells-undrawn.
+     - A trial route of b5 and b4 came first (doc/notes/cdac2-trial-route.md): 52 fF on b5 besides
+       its units after the track next to b5 was left empty and only b5 was fed from both sides. The
+       estimates went into tools/cdacgen.py, and the stage-2 switch bank was sized against them at
+       ss_cold and at x_ss_1v62_110: dac2_settle 0.68 mV and 2.87 mV on the schematic.
+     - dac2_settle at every corner on the drawn array; the crossing run (pending row
+       crossing-dac-settle for the stage-1 bank).
    * - V4
      - The cdac1 fault patches only its generator, which a drawn cdac1 would hide, and the one-sided
        common-mode patch cut amp_loop's probe rather than the loop.
@@ -348,8 +365,9 @@ signoff/pending.
        the schematic and the layout script (tests/faults/resamp_miller_short.patch). On a copy it
        gave pm_dm 52.2 and pm_cm 51.8 degrees at ff_hot, every corner measured without an ngspice
        error. Building it showed amp_loop's post script taking a loop whose phase starts just past
-       -180 degrees for positive feedback; the phase reference was mended. cdac1 is not drawn yet,
-       so its fault still patches the generator alone.
+       -180 degrees for positive feedback; the phase reference was mended. With cdac1 drawn, its
+       fault leaves one b3 unit out of layout/cdac1.tcl as well as the generator, and is built with
+       ``make -s cells layout``.
      - The faults check of signoff/analog.toml; tests/test_amp_loop.py.
    * - V5
      - In a command bench that prints both, a failed amplifier replay or model run voids the
@@ -359,3 +377,11 @@ signoff/pending.
        benches/adc_dc.sp stays for ``make sim`` and the mismatch run, and ``make sim`` runs it
        through a small configuration of its own.
      - ``make sim`` on a clean clone; tests of scripts/model_bench.py.
+   * - D1
+     - With the bootstrap drawn, a 0.75 V input step while the switches hold moved the amplifier
+       output 3 mV in amp_step at tt, and the bench could not find a final value. The extraction put
+       3.6 fF from the input to the plate outputs.
+     - major
+     - An off dummy switch of the same size from the other input beside each switch, sharing its
+       plate's column (doc/notes/bootstrap-input-feedthrough.md); 1.89 against 1.69 fF remain.
+     - amp_step and amp_memory at every corner; boot_ron with the dummies' junctions.

@@ -40,10 +40,10 @@ set devices {
     MS6  pfet_01v8_lvt  4     0.35  1   {sn rstb outn}
     MS7  nfet_01v8_lvt  2     0.15  1   {sn amp outn}
     MS8  pfet_01v8_lvt  4     0.35  1   {sn ampb outn}
-    CF1  cap_mim_m3_1   5.37  5.37  1   {fp bp}
-    CF2  cap_mim_m3_1   5.37  5.37  1   {fp bp}
-    CF3  cap_mim_m3_1   5.37  5.37  1   {fn bn}
-    CF4  cap_mim_m3_1   5.37  5.37  1   {fn bn}
+    CF1  cap_mim_m3_1   5.39  5.39  1   {fp bp}
+    CF2  cap_mim_m3_1   5.39  5.39  1   {fp bp}
+    CF3  cap_mim_m3_1   5.39  5.39  1   {fn bn}
+    CF4  cap_mim_m3_1   5.39  5.39  1   {fn bn}
     MF1  nfet_01v8_lvt  4     0.15  2   {fp amp inp}
     MF2  pfet_01v8_lvt  8     0.35  2   {fp ampb inp}
     MF3  nfet_01v8_lvt  4     0.15  2   {fn amp inn}
@@ -644,7 +644,7 @@ foreach {left centre right} $rows {
 
 # TRACKS AND RISERS
 # Each row has a metal4 track a net, fed by metal3 trunks from the stubs; nets found in more than one
-# row rise in metal3 beside the rows, in the columns above.
+# row rise beside the rows, in the columns above, in metal3 but for the summing nodes.
 set rowsof {}
 foreach row $allstubs {
     lassign $row ry rowstubs
@@ -668,6 +668,18 @@ foreach column $columns {
 }
 dict for {net list} $rowsof {
     if {[llength $list] > 1 && ![dict exists $risers $net]} { error "no riser column for $net" }
+}
+
+# SUMMING-NODE SHIELD
+# The summing nodes rise in metal2 under a metal3 sheet that spans their two columns and the vcm
+# riser beside them, so that it is held at vcm. The output tracks of every row cross these risers, and
+# each crossing in metal3 added about 0.07 fF across Cf. Each summing track reaches its riser through
+# a hole in the sheet.
+set shielded {inp inn fp fn}
+foreach side {-1 1} {
+    set xa [expr {$side * ($xhalf + 1.5 - 0.4)}]
+    set xb [expr {$side * ($xhalf + 1.5 + 2 * $lane + 0.2)}]
+    rect metal3 $xa -0.5 $xb $y0
 }
 
 set trackys {}
@@ -715,7 +727,15 @@ foreach row $allstubs {
         dict lappend trackys $net $yt
         rect metal4 [expr {[lindex $xr 0] - 0.2}] [expr {$yt - 0.2}] [expr {[lindex $xr 1] + 0.2}] [expr {$yt + 0.2}]
         if {[dict exists $risers $net]} {
-            foreach x [dict get $risers $net] { square via3 $x $yt 0.32 }
+            foreach x [dict get $risers $net] {
+                if {$net in $shielded} {
+                    box values [g [expr {$x - 0.55}]]um [g [expr {$yt - 0.55}]]um [g [expr {$x + 0.55}]]um [g [expr {$yt + 0.55}]]um
+                    erase metal3
+                    square metal3 $x $yt 0.5
+                    square via2 $x $yt 0.28
+                }
+                square via3 $x $yt 0.32
+            }
         }
         dict set tracky $net $yt
         if {![dict exists $labelat $net]} { dict set labelat $net [list [lindex $xr 0] $yt] }
@@ -749,8 +769,9 @@ foreach row $allstubs {
 
 dict for {net xs} $risers {
     set ys [dict get $trackys $net]
+    set layer [expr {$net in $shielded ? "metal2" : "metal3"}]
     foreach x $xs {
-        rect metal3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        rect $layer [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
     }
 }
 

@@ -6,17 +6,16 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-RESAMP_BENCHES = {"adc_dc", "amp_step", "amp_loop", "amp_gain", "offset", "stage1", "stage1_corners",
-                  "model_sndr", "adc_gain"}
 # by figure, or by bench for all its figures
 SOURCES = {
-    "model_sndr": "model, parameters from block runs with the amplifier extracted",
-    "adc_dc.agree_lsb": "model against the transistors, amplifier extracted",
+    "model_sndr": "model, parameters from block runs on the drawn cells' extraction",
+    "adc_dc.agree_lsb": "model against the transistors",
     "logic": "RTL in Icarus around the model",
     "logic_cosim": "RTL in d_cosim",
     "flow": "routed netlist, OpenSTA",
     "logic_power": "routed netlist on the standard-cell SPICE",
 }
+MIXED = "drawn cells extracted, the others from their schematics"
 
 
 def rows(configuration):
@@ -39,23 +38,30 @@ def limit(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
-def source(row):
+def source(row, netlists=()):
+    """Where a row's figure comes from; netlists are the run's verdicts for it ("schematic" while a
+    cell of its bench is undrawn)."""
     bench = row["figure"].split(".")[0]
     for key in (row["figure"], bench):
         if key in SOURCES:
             return SOURCES[key]
-    return "schematic, amplifier extracted" if bench in RESAMP_BENCHES else "schematic"
+    if netlists and all(netlist != "schematic" for netlist in netlists):
+        return "extracted"
+    return MIXED
 
 
 def figures(values):
-    """Row name to {where: worst value}: each corner's value, or the worst of a corner's samples."""
+    """Row name to {where: worst value}: each corner's value, or the worst of a corner's samples; and
+    row name to the netlists its verdicts were on."""
     table = {}
+    netlists = {}
     for record in csv.DictReader(open(values)):
         where = record["where"].split(",")[0].split(" sample")[0]
         value = float(record["value"])
         cell = table.setdefault(record["row"], {})
         cell.setdefault(where, []).append(value)
-    return table
+        netlists.setdefault(record["row"], set()).add(record["netlist"])
+    return table, netlists
 
 
 def cell(values, row, corner):
@@ -73,12 +79,12 @@ def cell(values, row, corner):
 
 
 def markdown(configuration, values):
-    found = figures(values)
+    found, netlists = figures(values)
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Source |", "|---" * (len(CORNERS) + 3) + "|"]
     for row in rows(configuration):
         measured = found.get(row["name"], {})
         corners = [cell(measured.get(corner, []), row, corner) for corner in CORNERS]
-        lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(corners) + f" | {source(row)} |")
+        lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(corners) + f" | {source(row, netlists.get(row['name'], ()))} |")
     return "\n".join(lines) + "\n"
 
 

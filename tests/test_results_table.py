@@ -55,14 +55,15 @@ def test_rows_limits_and_corners(tmp_path):
     # the worst sample is the largest in size, whatever its sign
     assert rows["residue"][1] == "-0.5 (worst of 3 samples)"
     assert rows["residue"][2] == "-"
-    assert rows["gain"][4] == "schematic, amplifier extracted |"
+    assert rows["gain"][4] == results_table.MIXED + " |"
 
 
 def test_a_figure_takes_its_own_source_before_its_bench_s():
     assert results_table.source({"figure": "adc_dc.agree_lsb"}).startswith("model against the transistors")
-    assert results_table.source({"figure": "adc_dc.error_lsb"}) == "schematic, amplifier extracted"
+    assert results_table.source({"figure": "adc_dc.error_lsb"}, {"schematic"}) == results_table.MIXED
     assert results_table.source({"figure": "model_sndr.sndr_db"}).startswith("model,")
-    assert results_table.source({"figure": "bias_start.start_us"}) == "schematic"
+    assert results_table.source({"figure": "bias_start.start_us"}, {"extracted"}) == "extracted"
+    assert results_table.source({"figure": "phasegen.step_ns"}, {"extracted", "schematic"}) == results_table.MIXED
 
 
 def test_table_goes_between_the_markers(tmp_path):
