@@ -188,7 +188,5 @@ foreach net [concat $ports $probes] {
     if {$net in $ports} { port make }
 }
 
-select top cell
-file mkdir build/layout
 gds write build/layout/bootstrap.gds
 quit -noprompt
