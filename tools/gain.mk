@@ -21,8 +21,9 @@ gain-corners: cells logic layout
 	  echo "The adc_gain bench measures the inter-stage gain through the test mode, from the mean raw-code step"; \
 	  echo "between forced first-stage codes 7 and 8 over eight inputs that step across one stage-2 code."; \
 	  echo "CI runs it at tt alone. \`make gain-corners\` runs it at ss_cold and ff_hot and writes this record,"; \
-	  echo "failures included. resamp is simulated from its extracted layout and every other cell from its"; \
-	  echo "schematic. Each run is the command below, with its own output folder."; \
+	  echo "failures included. The drawn cells are simulated from their extracted layouts, and the switch"; \
+	  echo "banks, the clock buffer and the phase generator from their schematics. Each run is the command"; \
+	  echo "below, with its own output folder."; \
 	  echo; \
 	  echo "    signoff sim signoff/kobsar.toml adc_gain --corner CORNER -j 1"; \
 	  echo; \

@@ -2,8 +2,10 @@
 
 kobsar converts a 1.6 Vpp differential input around 0.8 V into a 10-bit offset-binary code at
 5 MS/s from a 100 MHz clock. A code leaves the converter one conversion after its sample was taken.
-The residue amplifier is drawn, and every bench that holds it simulates its extracted layout (capacitance
-only); every other cell is simulated from its schematic with estimated wire loads.
+The residue amplifier, the bias, the transmission gate, the comparator and its latch, the bootstrap and
+both capacitor arrays are drawn, and every bench simulates their extracted layouts (capacitance only).
+The switch banks, the clock buffer and the phase generator are simulated from their schematics, with
+estimated wire loads between the cells.
 
 ## Ports
 
@@ -74,8 +76,9 @@ leaving the test mode gave the right code on the sample after each change.
 
 Every row of the sign-off at each corner, from the CI run named in the README (`make results`
 writes this table from its values). Rows with samples are taken at tt over 30 fixed-seed mismatch
-samples. "Schematic, amplifier extracted" means that the residue amplifier is simulated from its
-extracted layout and every other cell from its schematic.
+samples. "Extracted" means that every cell of the row's bench is drawn and simulated from its
+extraction; "drawn cells extracted, the others from their schematics" means that the bench also holds
+a switch bank, the clock buffer or the phase generator.
 
 <!-- results table, written by scripts/results_table.py -->
 | Row | Limit | tt | ss_cold | ff_hot | Source |
