@@ -23,85 +23,110 @@ first-stage array as its input capacitor. The two stages work on successive samp
 ## Results
 
 All figures in the table come from one whole `make test` on a clean clone (the CI run of 2026-12-24
-at 17:26 UTC on commit 9b4444f, the last change to a circuit, bench, script or configuration), which
-runs `signoff run` on signoff/analog.toml and signoff/kobsar.toml; `make results` writes the table
-from that run's values. The residue amplifier is drawn (layout/resamp.tcl), and every bench that holds it
-simulates its extracted layout (capacitance only); every other cell is simulated from its schematic
-with junction areas and estimated wire loads. The sign-off command calls these verdicts "on the
-schematic", because it gives an extracted verdict only when every cell of a bench is drawn. Rows
-with samples use 30 fixed-seed mismatch samples at tt; the others run at tt, ss_cold (ss, 1.62 V,
--40 C, high R and C) and ff_hot (ff, 1.98 V, 110 C, low R and C), or where the row says.
+at 23:35 UTC on commit ad161ad), which runs `signoff run` on signoff/analog.toml and
+signoff/kobsar.toml; `make results` writes the table from that run's values. Eight cells are drawn,
+each by a Magic script of its own (layout/): the residue amplifier, the bias, the transmission gate,
+the StrongARM and its latch, the bootstrap and both capacitor arrays. Every bench simulates their
+extracted layouts (capacitance only). The switch banks, the clock buffer and the phase generator are
+still simulated from their schematics, with estimated wire loads between the cells in the levels
+above, so the sign-off command calls a verdict on a bench that holds one of them "on the schematic".
+Rows with samples use 30 fixed-seed mismatch samples at tt; the others run at tt, ss_cold (ss,
+1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 110 C, low R and C), or where the row says.
 
 <!-- results table, written by scripts/results_table.py -->
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| function_tt | at most 3 LSB | 0.716 | - | - | schematic, amplifier extracted |
-| dc_error | at most 3 LSB | 0.716 | 0.524 | 0.716 | schematic, amplifier extracted |
-| power | at most 1.6 mW | 0.837 | - | - | schematic, amplifier extracted |
-| offset | at least -10, at most 10 LSB | -4.912 to 5.009 (3sigma of 30 samples) | - | - | schematic, amplifier extracted |
-| settling | at most 80 ns | 48.49 | 39.14 | 41.64 | schematic, amplifier extracted |
-| pm_dm | at least 55 deg | 63.46 | 67.7 | 59.3 | schematic, amplifier extracted |
-| pm_cm | at least 55 deg | 66.08 | 71.9 | 57.44 | schematic, amplifier extracted |
-| bias_start | at most 2 us | 0.04499 | 0.08523 | 0.04484 | schematic |
-| sndr | at least 56 dB | 60.56 | 61.11 | 60.26 | model, parameters from block runs with the amplifier extracted |
-| sndr_stretch | at least 59 dB (stretch) | 60.56 | 61.11 | 60.26 | model, parameters from block runs with the amplifier extracted |
-| model_agree | at most 1 LSB | 1 | 0 | 1 | model against the transistors, amplifier extracted |
+| function_tt | at most 3 LSB | 0.716 | - | - | drawn cells extracted, the others from their schematics |
+| dc_error | at most 3 LSB | 0.716 | 0.716 | 1.036 | drawn cells extracted, the others from their schematics |
+| power | at most 1.6 mW | 0.8459 | - | - | drawn cells extracted, the others from their schematics |
+| offset | at least -10, at most 10 LSB | -4.957 to 4.833 (3sigma of 30 samples) | - | - | extracted |
+| settling | at most 80 ns | 49.89 | 39.8 | 43.21 | drawn cells extracted, the others from their schematics |
+| pm_dm | at least 55 deg | 63.17 | 67.52 | 58.99 | extracted |
+| pm_cm | at least 55 deg | 65.51 | 71.46 | 56.85 | extracted |
+| bias_start | at most 2 us | 0.03705 | 0.08525 | 0.01875 | extracted |
+| sndr | at least 56 dB | 60.27 | 60.77 | 60.32 | model, parameters from block runs on the drawn cells' extraction |
+| sndr_stretch | at least 59 dB (stretch) | 60.27 | 60.77 | 60.32 | model, parameters from block runs on the drawn cells' extraction |
+| model_agree | at most 1 LSB | 0 | 1 | 1 | model against the transistors |
 | logic_bench | at most 0 | 0 | - | - | RTL in Icarus around the model |
 | logic_reset | at most 0 | 0 | - | - | RTL in Icarus around the model |
 | flow_setup | at least 0 ns | 0.1399 | - | - | routed netlist, OpenSTA |
 | flow_hold | at least 0 ns | 0.1573 | - | - | routed netlist, OpenSTA |
 | flow_violations | at most 0 | 0 | - | - | routed netlist, OpenSTA |
-| mode_errors | at most 0 | 0 | - | - | schematic, amplifier extracted |
-| guard | at least 0.3 ns | 4.877 | 4.812 | 4.902 | schematic, amplifier extracted |
-| power_transistors | at most 1.1 mW | 0.837 | - | - | schematic, amplifier extracted |
-| residue | at most 0.8 V | 0.4227 (worst of 30 samples) | - | - | schematic, amplifier extracted |
-| dac1_error | at most 10 mV | 1.472 (worst of 30 samples) | - | - | schematic, amplifier extracted |
-| amp_gain | at least 63 dB | 68.16 | 67.8 | 65.91 | schematic, amplifier extracted |
-| amp_gain_error | at most 0.7 % | 2.305 | 2.093 | 2.62 | schematic, amplifier extracted |
-| amp_memory | at most 0.15 mV | 0.029 | 0.014 | 0.004 | schematic, amplifier extracted |
-| switch_ron | at most 10000 ohm | - | 5892 | - | schematic |
-| boot_ron | at most 300 ohm | 169.8 | 193.3 | 169.8 | schematic |
-| boot_stress | at most 1.98 V | 1.864 | 1.899 | 2.05 | schematic |
-| bias_gm_low | at least 154 uS | 175.3 | 159.2 | 192.7 | schematic |
-| bias_gm_high | at most 196 uS | 175.3 | 159.2 | 192.7 | schematic |
-| comparator_decision | at most 3 ns | 0.7588 | 1.267 | 0.5614 | schematic |
-| comparator_offset | at most 6 mV | 4.161 | - | - | schematic |
-| dac1_error_corners | at most 10 mV | 1.231 | 3.232 | 0.5355 | schematic, amplifier extracted |
-| residue_corners | at most 0.8 V | 0.3827 | 0.3989 | 0.3817 | schematic, amplifier extracted |
-| dac1_settle | at most 10 mV | 0.3942 | 0.909 | 0.2487 | schematic |
-| dac2_settle | at most 3 mV | 0.5714 | 2.146 | 0.8633 | schematic |
-| dm_crossover | at least 20 MHz | 26.22 | 21.96 | 29.64 | schematic, amplifier extracted |
-| cm_crossover | at most 25 MHz | 11.56 | 9.766 | 13.21 | schematic, amplifier extracted |
-| phase_step | at least 0.3 ns | 0.53 | 0.6889 | 0.4352 | schematic |
-| dac1_break | at least 0.05 ns | 0.2171 | 0.3435 | 0.1641 | schematic |
-| dac2_break | at least 0.05 ns | 0.157 | 0.239 | 0.1202 | schematic |
+| mode_errors | at most 0 | 0 | - | - | drawn cells extracted, the others from their schematics |
+| guard | at least 0.3 ns | 4.867 | 4.794 | 4.893 | drawn cells extracted, the others from their schematics |
+| power_transistors | at most 1.1 mW | 0.8459 | - | - | drawn cells extracted, the others from their schematics |
+| residue | at most 0.8 V | 0.456 (worst of 30 samples) | - | - | drawn cells extracted, the others from their schematics |
+| dac1_error | at most 10 mV | 1.996 (worst of 30 samples) | - | - | drawn cells extracted, the others from their schematics |
+| amp_gain | at least 63 dB | 68.16 | 67.8 | 65.91 | extracted |
+| amp_gain_error | at most 0.7 % | 0.439 | 0.487 | 0.271 | drawn cells extracted, the others from their schematics |
+| amp_memory | at most 0.15 mV | 0.015 | 0.007 | 0.012 | drawn cells extracted, the others from their schematics |
+| switch_ron | at most 10000 ohm | - | 5845 | - | extracted |
+| boot_ron | at most 300 ohm | 159.3 | 187.7 | 155.4 | extracted |
+| boot_stress | at most 1.98 V | 1.907 | 1.895 | 2.057 | extracted |
+| bias_gm_low | at least 154 uS | 175.1 | 159.1 | 192.5 | extracted |
+| bias_gm_high | at most 196 uS | 175.1 | 159.1 | 192.5 | extracted |
+| comparator_decision | at most 3 ns | 0.8526 | 1.448 | 0.6332 | extracted |
+| comparator_offset | at most 6 mV | 4.24 | - | - | extracted |
+| dac1_error_corners | at most 10 mV | 1.724 | 4.604 | 0.8579 | drawn cells extracted, the others from their schematics |
+| residue_corners | at most 0.8 V | 0.3939 | 0.4104 | 0.3931 | drawn cells extracted, the others from their schematics |
+| dac1_settle | at most 10 mV | 1.053 | 0.7814 | 0.03854 | drawn cells extracted, the others from their schematics |
+| dac2_settle | at most 3 mV | 0.5695 | 0.8481 | 0.494 | drawn cells extracted, the others from their schematics |
+| dm_crossover | at least 20 MHz | 25.66 | 21.55 | 28.94 | extracted |
+| cm_crossover | at most 25 MHz | 11.48 | 9.711 | 13.1 | extracted |
+| phase_step | at least 0.3 ns | 0.5052 | 0.6867 | 0.4169 | drawn cells extracted, the others from their schematics |
+| dac1_break | at least 0.05 ns | 0.2171 | 0.3435 | 0.1641 | drawn cells extracted, the others from their schematics |
+| dac2_break | at least 0.05 ns | 0.1995 | 0.3105 | 0.1516 | drawn cells extracted, the others from their schematics |
 | logic_cosim | at most 0 | 0 | - | - | RTL in d_cosim |
-| phase_step_max | at most 1 ns | 0.6116 | 0.8176 | 0.4954 | schematic |
+| phase_step_max | at most 1 ns | 0.6116 | 0.8176 | 0.5002 | drawn cells extracted, the others from their schematics |
+| gain_ratio | at least 7.944, at most 8.056 | 8.032 | 8.015 | 7.987 | model, parameters from block runs on the drawn cells' extraction |
 | logic_power | at most 0.5 mW | 0.3141 | - | - | routed netlist on the standard-cell SPICE |
 <!-- end of results table -->
+
+The drawn cells, from signoff/analog.toml in the same run. Each is DRC-clean in KLayout's deck and
+Magic's full rules and matches its schematic in LVS; every figure here is from the extracted layout
+(capacitance only), at tt, ss_cold and ff_hot. Wiring is the extracted capacitance that is not in
+a device. The own row of each cell runs on a bench that holds only drawn cells; the residue
+amplifier's is the locked phase-margin row on amp_loop.
+
+| Cell | Area (um2) | Wiring (fF) | Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| resamp | 22119 | 1738 | pm_dm | at least 55 deg | 63.17 | 67.52 | 58.99 |
+| bias | 474.7 | 56.0 | bias_start | at most 2 us | 0.0371 | 0.0852 | 0.0187 |
+| tgate | 30.1 | 6.4 | switch_ron | at most 10000 ohm | 902 | 5845 | 615 |
+| strongarm | 334.0 | 47.2 | comparator_decision | at most 3 ns | 0.853 | 1.448 | 0.633 |
+| srlatch | 102.8 | 25.4 | latch_decision | at most 3 ns | 0.853 | 1.448 | 0.633 |
+| bootstrap | 892.6 | 93.4 | boot_ron | at most 300 ohm | 159.3 | 187.7 | 155.4 |
+| cdac1 | 2181.5 | 179.9 | cdac1_msb_match | 0.9961 to 1.0039 | 1.0000 | 1.0000 | 1.0000 |
+| cdac2 | 1533.4 | 175.9 | cdac2_msb_match | 0.9922 to 1.0078 | 1.0017 | 1.0013 | 1.0021 |
+
+![The seven cells drawn besides the amplifier: bias, tgate, strongarm, srlatch, bootstrap, cdac1 and cdac2](doc/cells_layout.png)
 
 Beside the rows:
 
 - The inter-stage gain through the test mode (adc_gain, eight sub-code steps at forced first-stage
-  codes 7 and 8) is 7.953 at tt in the same run (mean raw-code step 63.625, 0.59% low), and 7.984
-  at ss_cold and 7.953 at ff_hot from `make gain-corners` (doc/gain_corners.md), run on an earlier
-  state of the circuit (before the routed delays and the stage-2 gate resize). Entering and leaving
-  the test mode gave the right code on the next sample each time.
+  codes 7 and 8) is 8.031 at tt in the same run (mean raw-code step 64.25, 0.39% high), and 8.000
+  at ss_cold and 7.984 at ff_hot from `make gain-corners` (doc/gain_corners.md, commit a6956ff,
+  the same circuit). Entering and leaving the test mode gave the right code on the next sample each
+  time. The gain is 8 by design: stage 2 reads its DAC within 0.45% of its scale since its vrefp
+  and vrefn gates recover alike from the comparator's kick (doc/notes/stage2-dac-scale.md), and Cf
+  is sized on the extraction with the summing nodes shielded from the outputs
+  (doc/notes/resamp-cf-sizing.md). The model's blocks put G at 8.037, 8.039 and 8.023 and G over
+  the stage-2 scale (row gain_ratio) at 8.032, 8.015 and 7.987 at tt, ss_cold and ff_hot.
 - The model (model/kobsar_model.sv) takes its parameters from block runs at each corner
-  (scripts/model_bench.py). On a -0.5 dBFS sine at 2.4988 MHz over 4096 samples its SNDR is 60.6 dB
-  at tt, 61.1 dB at ss_cold and 60.3 dB at ff_hot, with noise estimated from .noise; its largest
-  DNL and INL on a slow ramp are 0.19 and 0.30 LSB at tt, 0.06 and 0.06 LSB at ss_cold and 0.25 and
-  0.41 LSB at ff_hot, with no missing code. adc_dc runs the model on the converter's own eight
-  inputs; where the two differ by 1 LSB, the input lies 0.04 to 0.42 LSB from a model transition.
+  (scripts/model_bench.py). On a -0.5 dBFS sine at 2.4988 MHz over 4096 samples its SNDR is 60.3 dB
+  at tt, 60.8 dB at ss_cold and 60.3 dB at ff_hot, with noise estimated from .noise; its largest
+  DNL and INL on a slow ramp are 0.38 and 0.46 LSB at tt, 0.25 and 0.30 LSB at ss_cold and 0.19 and
+  0.30 LSB at ff_hot, with no missing code. adc_dc runs the model on the converter's own eight
+  inputs. They agree at tt; they differ by 1 LSB at one input at ss_cold and at three at ff_hot,
+  each 0.015 to 0.415 LSB from a model transition.
 - The routed sar_ctrl (stock OpenROAD flow, sky130hd) has 0.14 ns of setup slack at the slow corner
   and 0.16 ns of hold slack at the fast corner with a 5% derate, and no routing violation. Its
   clock-to-output, 0.57 to 1.86 ns by edge and corner, is what the converter runs use.
-- Power at tt is 0.837 mW for the transistors and 0.314 mW for the routed logic, 1.151 mW in all.
-- The drawn amplifier is 21747 um2 with 1675 fF of extracted wiring; its DRC (KLayout and Magic)
-  and LVS are clean. All four planted faults were caught in the same run: both Miller capacitors one
-  size short in the schematic and the layout (the phase margins on amp_loop in signoff/analog.toml),
-  crossed pair drains in the layout (LVS), a stage-1 MSB one unit short (the model's SNDR), and a
-  stage-1 decision registered a cycle late (the logic bench).
+- Power at tt is 0.846 mW for the transistors and 0.314 mW for the routed logic, 1.160 mW in all.
+- All five planted faults were caught in the same run: both Miller capacitors one size short in the
+  schematic and the layout (the phase margins on amp_loop in signoff/analog.toml), crossed pair
+  drains in the amplifier's layout (LVS), a stage-1 MSB one unit short in the generator and the
+  drawn array (the model's SNDR), and a stage-1 decision registered a cycle late (the logic bench).
 - stage1 reads its DAC error at each of the four comparator strobes of a conversion, as the strobe
   starts to rise.
 - `make mismatch` (ten samples, run before the strobe delay and the routed delays) gave a worst of
@@ -151,7 +176,7 @@ on the pending list.
 | flow/ | the OpenROAD flow script, SDC and timing scripts of sar_ctrl |
 | benches/ | ngspice decks, one a bench |
 | scripts/ | measurement scripts run after a deck, with tests in tests/ |
-| layout/ | Magic script of the drawn residue amplifier; make writes build/layout/resamp.gds |
+| layout/ | one Magic script for each drawn cell; `make layout` writes build/layout/CELL.gds |
 | tools/ | generators of schematics and regular netlists, the crossing and mismatch runs, and the bench times of a sign-off run |
 | signoff/ | the sign-off configurations (kobsar, and analog for the drawn cells), the locked limits and the pending list |
 | doc/ | the design review and design notes |
@@ -164,39 +189,34 @@ generator's input, not its output.
 ## Run time
 
 The CI run named above (`/usr/bin/time -v bash .ci/run` in a fresh clone with shared/ beside it, an
-empty HOME and CI=true, on 8 cores) took 24 min 59 s of wall time and 143.5 CPU minutes (8517.6 s of
-user and 93.9 s of system time), against 30 minutes and 200 CPU minutes. On a machine of 2 cores the
-same work needs about 72 minutes if both are kept busy. Two earlier clean-clone runs of the same
-circuits took 23 min 29 s and 134.2 CPU minutes (commit 24b3fcc) and 23 min 52 s and 139.2 CPU
-minutes (commit bd44db3), which shows how much the figures move from run to run. The parts of the run
-of 9b4444f:
-
-| Part | Minutes |
-|---|---|
-| benches of signoff/kobsar.toml (below) | 132.7 |
-| planted faults of signoff/kobsar.toml: model_sndr at three corners, the logic bench | 8.9 |
-| build, flow, unit and logic tests, signoff/analog.toml with its two faults | the rest, about 1.9 |
+empty HOME and CI=true, on 8 cores) took 27 min 9 s of wall time and 162.7 CPU minutes (9649.4 s of
+user and 114.3 s of system time), against 30 minutes and 200 CPU minutes. On a machine of 2 cores the
+same work needs about 82 minutes if both are kept busy. A clean-clone run of commit 8d8f19d, before the
+summing-node shield, took 28 min 25 s and 161.0 CPU minutes while other simulations shared the
+machine; the last run before the seven cells were drawn took
+24 min 59 s and 143.5 CPU minutes (commit 9b4444f). The extracted cells cost most in stage1, whose
+30 samples went from 35.1 to 52.6 minutes.
 
 Each bench's minutes are summed over its runs by `python3 tools/bench_times.py
-build/signoff/kobsar`. A run is timed from the creation of its simulator or command log to the last
-file written in its folder, so the time a run waits for a core is left out. Every bench runs one
-ngspice at a time and `make test` never starts more runs than cores, so these minutes are CPU
-minutes to within the machine's own load.
+build/signoff/kobsar`, 160.0 minutes in all for the run above. A run is timed from the creation of
+its simulator or command log to the last file written in its folder, so the time a run waits for a
+core is left out. Every bench runs one ngspice at a time and `make test` never starts more runs than
+cores, so these minutes are CPU minutes to within the machine's own load.
 
 | Bench | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|
-| stage1 | 30 | 35.1 | 1.4 |
-| adc_dc (converter, then the model's block decks and the model) | 3 | 28.5 | 9.8 |
-| offset | 30 | 15.8 | 0.6 |
-| adc_gain | 1 | 11.5 | 11.5 |
-| model_sndr | 3 | 10.0 | 3.4 |
-| amp_step | 3 | 9.7 | 3.3 |
-| amp_gain | 3 | 6.2 | 2.5 |
-| phasegen | 3 | 4.8 | 1.7 |
-| logic_power | 1 | 4.2 | 4.2 |
-| stage1_corners | 3 | 3.7 | 1.4 |
-| cmp_offset | 30 | 1.4 | 0.1 |
-| every other bench | 22 | 1.8 | 0.3 |
+| stage1 | 30 | 52.6 | 2.2 |
+| adc_dc (converter, then the model's block decks and the model) | 3 | 32.0 | 10.9 |
+| adc_gain | 1 | 16.1 | 16.1 |
+| amp_step | 3 | 11.2 | 3.8 |
+| offset | 30 | 10.9 | 0.4 |
+| model_sndr | 3 | 10.2 | 3.5 |
+| phasegen | 3 | 8.0 | 2.8 |
+| stage1_corners | 3 | 5.6 | 1.9 |
+| amp_gain | 3 | 5.2 | 1.9 |
+| logic_power | 1 | 4.3 | 4.3 |
+| cmp_offset | 30 | 2.0 | 0.1 |
+| every other bench | 22 | 1.9 | 0.3 |
 
 The design review timed a clean-clone run of the previous landing at 55 min and 380 CPU minutes.
 Single runs at tt of the benches that changed, on one core each, before (commit 1e8dd2a) and after

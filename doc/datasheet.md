@@ -83,48 +83,49 @@ a switch bank, the clock buffer or the phase generator.
 <!-- results table, written by scripts/results_table.py -->
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| function_tt | at most 3 LSB | 0.716 | - | - | schematic, amplifier extracted |
-| dc_error | at most 3 LSB | 0.716 | 0.524 | 0.716 | schematic, amplifier extracted |
-| power | at most 1.6 mW | 0.837 | - | - | schematic, amplifier extracted |
-| offset | at least -10, at most 10 LSB | -4.912 to 5.009 (3sigma of 30 samples) | - | - | schematic, amplifier extracted |
-| settling | at most 80 ns | 48.49 | 39.14 | 41.64 | schematic, amplifier extracted |
-| pm_dm | at least 55 deg | 63.46 | 67.7 | 59.3 | schematic, amplifier extracted |
-| pm_cm | at least 55 deg | 66.08 | 71.9 | 57.44 | schematic, amplifier extracted |
-| bias_start | at most 2 us | 0.04499 | 0.08523 | 0.04484 | schematic |
-| sndr | at least 56 dB | 60.56 | 61.11 | 60.26 | model, parameters from block runs with the amplifier extracted |
-| sndr_stretch | at least 59 dB (stretch) | 60.56 | 61.11 | 60.26 | model, parameters from block runs with the amplifier extracted |
-| model_agree | at most 1 LSB | 1 | 0 | 1 | model against the transistors, amplifier extracted |
+| function_tt | at most 3 LSB | 0.716 | - | - | drawn cells extracted, the others from their schematics |
+| dc_error | at most 3 LSB | 0.716 | 0.716 | 1.036 | drawn cells extracted, the others from their schematics |
+| power | at most 1.6 mW | 0.8459 | - | - | drawn cells extracted, the others from their schematics |
+| offset | at least -10, at most 10 LSB | -4.957 to 4.833 (3sigma of 30 samples) | - | - | extracted |
+| settling | at most 80 ns | 49.89 | 39.8 | 43.21 | drawn cells extracted, the others from their schematics |
+| pm_dm | at least 55 deg | 63.17 | 67.52 | 58.99 | extracted |
+| pm_cm | at least 55 deg | 65.51 | 71.46 | 56.85 | extracted |
+| bias_start | at most 2 us | 0.03705 | 0.08525 | 0.01875 | extracted |
+| sndr | at least 56 dB | 60.27 | 60.77 | 60.32 | model, parameters from block runs on the drawn cells' extraction |
+| sndr_stretch | at least 59 dB (stretch) | 60.27 | 60.77 | 60.32 | model, parameters from block runs on the drawn cells' extraction |
+| model_agree | at most 1 LSB | 0 | 1 | 1 | model against the transistors |
 | logic_bench | at most 0 | 0 | - | - | RTL in Icarus around the model |
 | logic_reset | at most 0 | 0 | - | - | RTL in Icarus around the model |
 | flow_setup | at least 0 ns | 0.1399 | - | - | routed netlist, OpenSTA |
 | flow_hold | at least 0 ns | 0.1573 | - | - | routed netlist, OpenSTA |
 | flow_violations | at most 0 | 0 | - | - | routed netlist, OpenSTA |
-| mode_errors | at most 0 | 0 | - | - | schematic, amplifier extracted |
-| guard | at least 0.3 ns | 4.877 | 4.812 | 4.902 | schematic, amplifier extracted |
-| power_transistors | at most 1.1 mW | 0.837 | - | - | schematic, amplifier extracted |
-| residue | at most 0.8 V | 0.4227 (worst of 30 samples) | - | - | schematic, amplifier extracted |
-| dac1_error | at most 10 mV | 1.472 (worst of 30 samples) | - | - | schematic, amplifier extracted |
-| amp_gain | at least 63 dB | 68.16 | 67.8 | 65.91 | schematic, amplifier extracted |
-| amp_gain_error | at most 0.7 % | 2.305 | 2.093 | 2.62 | schematic, amplifier extracted |
-| amp_memory | at most 0.15 mV | 0.029 | 0.014 | 0.004 | schematic, amplifier extracted |
-| switch_ron | at most 10000 ohm | - | 5892 | - | schematic |
-| boot_ron | at most 300 ohm | 169.8 | 193.3 | 169.8 | schematic |
-| boot_stress | at most 1.98 V | 1.864 | 1.899 | 2.05 | schematic |
-| bias_gm_low | at least 154 uS | 175.3 | 159.2 | 192.7 | schematic |
-| bias_gm_high | at most 196 uS | 175.3 | 159.2 | 192.7 | schematic |
-| comparator_decision | at most 3 ns | 0.7588 | 1.267 | 0.5614 | schematic |
-| comparator_offset | at most 6 mV | 4.161 | - | - | schematic |
-| dac1_error_corners | at most 10 mV | 1.231 | 3.232 | 0.5355 | schematic, amplifier extracted |
-| residue_corners | at most 0.8 V | 0.3827 | 0.3989 | 0.3817 | schematic, amplifier extracted |
-| dac1_settle | at most 10 mV | 0.3942 | 0.909 | 0.2487 | schematic |
-| dac2_settle | at most 3 mV | 0.5714 | 2.146 | 0.8633 | schematic |
-| dm_crossover | at least 20 MHz | 26.22 | 21.96 | 29.64 | schematic, amplifier extracted |
-| cm_crossover | at most 25 MHz | 11.56 | 9.766 | 13.21 | schematic, amplifier extracted |
-| phase_step | at least 0.3 ns | 0.53 | 0.6889 | 0.4352 | schematic |
-| dac1_break | at least 0.05 ns | 0.2171 | 0.3435 | 0.1641 | schematic |
-| dac2_break | at least 0.05 ns | 0.157 | 0.239 | 0.1202 | schematic |
+| mode_errors | at most 0 | 0 | - | - | drawn cells extracted, the others from their schematics |
+| guard | at least 0.3 ns | 4.867 | 4.794 | 4.893 | drawn cells extracted, the others from their schematics |
+| power_transistors | at most 1.1 mW | 0.8459 | - | - | drawn cells extracted, the others from their schematics |
+| residue | at most 0.8 V | 0.456 (worst of 30 samples) | - | - | drawn cells extracted, the others from their schematics |
+| dac1_error | at most 10 mV | 1.996 (worst of 30 samples) | - | - | drawn cells extracted, the others from their schematics |
+| amp_gain | at least 63 dB | 68.16 | 67.8 | 65.91 | extracted |
+| amp_gain_error | at most 0.7 % | 0.439 | 0.487 | 0.271 | drawn cells extracted, the others from their schematics |
+| amp_memory | at most 0.15 mV | 0.015 | 0.007 | 0.012 | drawn cells extracted, the others from their schematics |
+| switch_ron | at most 10000 ohm | - | 5845 | - | extracted |
+| boot_ron | at most 300 ohm | 159.3 | 187.7 | 155.4 | extracted |
+| boot_stress | at most 1.98 V | 1.907 | 1.895 | 2.057 | extracted |
+| bias_gm_low | at least 154 uS | 175.1 | 159.1 | 192.5 | extracted |
+| bias_gm_high | at most 196 uS | 175.1 | 159.1 | 192.5 | extracted |
+| comparator_decision | at most 3 ns | 0.8526 | 1.448 | 0.6332 | extracted |
+| comparator_offset | at most 6 mV | 4.24 | - | - | extracted |
+| dac1_error_corners | at most 10 mV | 1.724 | 4.604 | 0.8579 | drawn cells extracted, the others from their schematics |
+| residue_corners | at most 0.8 V | 0.3939 | 0.4104 | 0.3931 | drawn cells extracted, the others from their schematics |
+| dac1_settle | at most 10 mV | 1.053 | 0.7814 | 0.03854 | drawn cells extracted, the others from their schematics |
+| dac2_settle | at most 3 mV | 0.5695 | 0.8481 | 0.494 | drawn cells extracted, the others from their schematics |
+| dm_crossover | at least 20 MHz | 25.66 | 21.55 | 28.94 | extracted |
+| cm_crossover | at most 25 MHz | 11.48 | 9.711 | 13.1 | extracted |
+| phase_step | at least 0.3 ns | 0.5052 | 0.6867 | 0.4169 | drawn cells extracted, the others from their schematics |
+| dac1_break | at least 0.05 ns | 0.2171 | 0.3435 | 0.1641 | drawn cells extracted, the others from their schematics |
+| dac2_break | at least 0.05 ns | 0.1995 | 0.3105 | 0.1516 | drawn cells extracted, the others from their schematics |
 | logic_cosim | at most 0 | 0 | - | - | RTL in d_cosim |
-| phase_step_max | at most 1 ns | 0.6116 | 0.8176 | 0.4954 | schematic |
+| phase_step_max | at most 1 ns | 0.6116 | 0.8176 | 0.5002 | drawn cells extracted, the others from their schematics |
+| gain_ratio | at least 7.944, at most 8.056 | 8.032 | 8.015 | 7.987 | model, parameters from block runs on the drawn cells' extraction |
 | logic_power | at most 0.5 mW | 0.3141 | - | - | routed netlist on the standard-cell SPICE |
 <!-- end of results table -->
 
@@ -163,11 +164,24 @@ ss_cold, tt and ff_hot.
 All plots are made by `make plots` (scripts/plots.py) from the run folders of the CI run named in
 the README.
 
-## Layout of the residue amplifier
+## Layout
 
 ![Residue amplifier, drawn by layout/resamp.tcl](resamp_layout.png)
 
-The cell is 21747 um2 with 1675 fF of extracted wiring capacitance (the CI run named in the README). The input pair and its replicas
-are one common-centroid group in two cross-coupled rows, the loads and the common-mode control
-devices are interdigitated, and the output stage, the Miller, Cf and sense capacitors are mirrored
-about the vertical axis.
+The residue amplifier is 22119 um2 with 1738 fF of extracted wiring capacitance (the CI run named in
+the README). The input pair and its replicas are one common-centroid group in two cross-coupled
+rows, the loads and the common-mode control devices are interdigitated, and the output stage, the
+Miller, Cf and sense capacitors are mirrored about the vertical axis. The summing nodes rise in
+metal2 under a metal3 sheet held at vcm, so that the output tracks crossing them see the sheet.
+
+![Bias, tgate, strongarm, srlatch, bootstrap, cdac1 and cdac2, each drawn by its own layout script](cells_layout.png)
+
+| Cell | Area (um2) | Wiring (fF) | Drawing |
+|---|---|---|---|
+| bias | 474.7 | 56.0 | mirror devices interdigitated between dummies, dummy resistor segments at both ends |
+| tgate | 30.1 | 6.4 | one NMOS and one PMOS, each in its guard ring |
+| strongarm | 334.0 | 47.2 | input pair as a cross-quad, latch and reset devices mirrored, matched output routes |
+| srlatch | 102.8 | 25.4 | mirrored about the axis |
+| bootstrap | 892.6 | 93.4 | one row under a track channel, each switch beside an off dummy from the other input |
+| cdac1 | 2181.5 | 179.9 | 4 by 4 common-centroid core, ring of 20 shorted dummies, b3 fed from both sides |
+| cdac2 | 1533.4 | 175.9 | 8 by 8 common-centroid core, ring of 36 shorted dummies, b5 fed from both sides |

@@ -3,7 +3,8 @@
 The dac2_decision deck found that the second stage-2 decision flips as if b5's step were 1.7 to 2.3%
 small, in both directions (dac2_scale 0.977 to 0.983). It is not a charge error. We probed the same two
 conversion steps with the threshold search replaced by fixed samples of +0.4 and -0.4 V, which is what
-benches/dac2_kick.sp now does.
+benches/dac2_kick.sp now does (`signoff sim signoff/kobsar.toml dac2_kick --corner CORNER -j 1`; it
+holds no row).
 
 ## What the probes showed
 
