@@ -158,7 +158,6 @@ proc place {cell x y {orient ""}} {
 set gate_layer {nfet_01v8 nfet nfet_01v8_lvt nfetlvt pfet_01v8 pfet pfet_01v8_lvt pfetlvt}
 set channel {}
 set reach {}
-set stripped {}
 
 proc devcell {cell model params} {
     global top gate_layer channel reach
@@ -168,6 +167,17 @@ proc devcell {cell model params} {
         set p [sky130::sky130_fd_pr__${model}_defaults]
         foreach {k v} $params { dict set p $k $v }
         sky130::sky130_fd_pr__${model}_draw $p
+        # The generator's metal4 strip on a MIM bottom plate stands beside the top plate's metal4 and
+        # adds to the capacitor what an array unit does not have; it goes, and the plate is reached on
+        # metal3.
+        if {$model eq "cap_mim_m3_1"} {
+            set w [dict get $p w]
+            set l [dict get $p l]
+            box values [expr {$w / 2.0 + 0.38}]um [expr {-$l / 2.0 - 0.2}]um [expr {$w / 2.0 + 0.93}]um [expr {$l / 2.0 + 0.2}]um
+            erase metal4
+            erase via3
+            paint metal3
+        }
         set offset 0
         if {[dict exists $gate_layer $model]} {
             select clear
@@ -491,19 +501,6 @@ proc cap_block {name cx base side} {
     dict with dev $name {}
     set cy [expr {$base + $l / 2.0}]
     set cell [devcell resamp_$name cap_mim_m3_1 [list w $w l $l]]
-    # The generator's metal4 strip on the bottom plate stands beside the top plate's metal4 and adds
-    # to the capacitor what an array unit does not have; it goes, and the plate is reached on metal3.
-    if {![dict exists $::stripped $cell]} {
-        load $cell
-        set x1 [expr {$w / 2.0 + 0.38}]
-        set x2 [expr {$w / 2.0 + 0.93}]
-        box values ${x1}um [expr {-$l / 2.0 - 0.2}]um ${x2}um [expr {$l / 2.0 + 0.2}]um
-        erase metal4
-        erase via3
-        paint metal3
-        load $::top
-        dict set ::stripped $cell 1
-    }
     place $cell $cx $cy [expr {$side > 0 ? "h" : ""}]
     set dir [expr {$side > 0 ? -1 : 1}]
     set xt [expr {$cx - $dir * ($w / 2.0 + 0.13)}]
