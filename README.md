@@ -188,10 +188,13 @@ generator's input, not its output.
 
 ## Run time
 
-The CI run named above (`/usr/bin/time -v bash .ci/run` in a fresh clone with shared/ beside it, an
-empty HOME and CI=true, on 8 cores) took 27 min 9 s of wall time and 162.7 CPU minutes (9649.4 s of
-user and 114.3 s of system time), against 30 minutes and 200 CPU minutes. On a machine of 2 cores the
-same work needs about 82 minutes if both are kept busy. A clean-clone run of commit 8d8f19d, before the
+The last clean-clone CI run (`/usr/bin/time -v bash .ci/run` in a fresh clone with shared/ beside
+it, an empty HOME and CI=true, on 8 cores), on commit 82c3a97, took 24 min 44 s of wall time and
+151.8 CPU minutes (9004.9 s of user and 105.3 s of system time), against 30 minutes and 200 CPU
+minutes, and ended green with the same verdicts. That commit changed only how the amplifier's
+script erases a strip, with the same GDS, and the documents since ad161ad. The run named above, on
+ad161ad, took 27 min 9 s and 162.7 CPU minutes (9649.4 s of user and 114.3 s of system time). On a
+machine of 2 cores the same work needs about 76 to 82 minutes if both are kept busy. A clean-clone run of commit 8d8f19d, before the
 summing-node shield, took 28 min 25 s and 161.0 CPU minutes while other simulations shared the
 machine; the last run before the seven cells were drawn took
 24 min 59 s and 143.5 CPU minutes (commit 9b4444f). The extracted cells cost most in stage1, whose
