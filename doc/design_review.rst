@@ -9,8 +9,8 @@ netlists, benches and scripts (C1 to C9), and the plan's sections on the model, 
 logic were read again (P1 to P7). Building the model found M1. The drawn amplifier, the model and the
 logic were then reviewed with a timed clean-clone run, together with the plan for drawing the other
 cells (T1 to T7, V1 to V5). Drawing bias, tgate, the comparator, the bootstrap and both arrays
-answered T3, T5, V2, V3 and V4 and found D1. Findings whose fix is not built yet say so, and each has
-its row in signoff/pending.
+answered T3, T5, V2, V3 and V4 and found D1. A power-up run of the whole converter found U1.
+Findings whose fix is not built yet say so, and each has its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -385,3 +385,8 @@ its row in signoff/pending.
      - An off dummy switch of the same size from the other input beside each switch, sharing its
        plate's column (doc/notes/bootstrap-input-feedthrough.md); 1.89 against 1.69 fF remain.
      - amp_step and amp_memory at every corner; boot_ron with the dummies' junctions.
+   * - U1
+     - A reset released 100 ns after a fast supply ramp at tt gave a first code 90 codes off.
+     - minor
+     - The datasheet holds rst_n low 2 us after power-up.
+     - None, as the converter benches start from the operating point.

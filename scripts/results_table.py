@@ -16,6 +16,11 @@ SOURCES = {
     "logic_power": "routed netlist on the standard-cell SPICE",
 }
 MIXED = "drawn cells extracted, the others from their schematics"
+# conditions of a figure that its row's name and limit do not give, by figure
+NOTES = {
+    "bias_start.start_us": "Bias cell alone into a two-diode load. In the converter, the amplifier's bias, which "
+    "this cell charges, settles later, so rst_n is held low for 2 us after power-up (datasheet, Timing).",
+}
 
 
 def rows(configuration):
@@ -81,10 +86,19 @@ def cell(values, row, corner):
 def markdown(configuration, values):
     found, netlists = figures(values)
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Source |", "|---" * (len(CORNERS) + 3) + "|"]
+    notes = []
     for row in rows(configuration):
         measured = found.get(row["name"], {})
         corners = [cell(measured.get(corner, []), row, corner) for corner in CORNERS]
-        lines.append(f"| {row['name']} | {limit(row)} | " + " | ".join(corners) + f" | {source(row, netlists.get(row['name'], ()))} |")
+        name = row["name"]
+        if row["figure"] in NOTES:
+            notes.append(f"({len(notes) + 1}) {NOTES[row['figure']]}")
+            name += f" ({len(notes)})"
+        lines.append(f"| {name} | {limit(row)} | " + " | ".join(corners) + f" | {source(row, netlists.get(row['name'], ()))} |")
+
+    # A blank line ends the table, or a note would read as its row.
+    for note in notes:
+        lines += ["", note]
     return "\n".join(lines) + "\n"
 
 

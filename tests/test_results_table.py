@@ -66,6 +66,14 @@ def test_a_figure_takes_its_own_source_before_its_bench_s():
     assert results_table.source({"figure": "phasegen.step_ns"}, {"extracted", "schematic"}) == results_table.MIXED
 
 
+def test_a_row_with_conditions_gets_a_numbered_note_after_the_table(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS + '[[spec]]\nname = "bias_start"\nfigure = "bias_start.start_us"\nmax = 2\n')
+    (tmp_path / "values.csv").write_text(VALUES + "bias_start,tt,0.04,us,extracted\n")
+    lines = results_table.markdown(tmp_path / "limits.toml", tmp_path / "values.csv").splitlines()
+    assert lines[-3].startswith("| bias_start (1) | at most 2 | 0.04 |")
+    assert lines[-2:] == ["", "(1) " + results_table.NOTES["bias_start.start_us"]]
+
+
 def test_table_goes_between_the_markers(tmp_path):
     document = tmp_path / "doc.md"
     document.write_text("intro\n" + results_table.BEGIN + "old\n" + results_table.END + "after\n")

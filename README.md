@@ -43,7 +43,7 @@ Rows with samples use 30 fixed-seed mismatch samples at tt; the others run at tt
 | settling | at most 80 ns | 49.89 | 39.8 | 43.21 | drawn cells extracted, the others from their schematics |
 | pm_dm | at least 55 deg | 63.17 | 67.52 | 58.99 | extracted |
 | pm_cm | at least 55 deg | 65.51 | 71.46 | 56.85 | extracted |
-| bias_start | at most 2 us | 0.03705 | 0.08525 | 0.01875 | extracted |
+| bias_start (1) | at most 2 us | 0.03705 | 0.08525 | 0.01875 | extracted |
 | sndr | at least 56 dB | 60.27 | 60.77 | 60.32 | model, parameters from block runs on the drawn cells' extraction |
 | sndr_stretch | at least 59 dB (stretch) | 60.27 | 60.77 | 60.32 | model, parameters from block runs on the drawn cells' extraction |
 | model_agree | at most 1 LSB | 0 | 1 | 1 | model against the transistors |
@@ -80,6 +80,8 @@ Rows with samples use 30 fixed-seed mismatch samples at tt; the others run at tt
 | phase_step_max | at most 1 ns | 0.6116 | 0.8176 | 0.5002 | drawn cells extracted, the others from their schematics |
 | gain_ratio | at least 7.944, at most 8.056 | 8.032 | 8.015 | 7.987 | model, parameters from block runs on the drawn cells' extraction |
 | logic_power | at most 0.5 mW | 0.3141 | - | - | routed netlist on the standard-cell SPICE |
+
+(1) Bias cell alone into a two-diode load. In the converter, the amplifier's bias, which this cell charges, settles later, so rst_n is held low for 2 us after power-up (datasheet, Timing).
 <!-- end of results table -->
 
 The drawn cells, from signoff/analog.toml in the same run. Each is DRC-clean in KLayout's deck and
@@ -91,7 +93,7 @@ amplifier's is the locked phase-margin row on amp_loop.
 | Cell | Area (um2) | Wiring (fF) | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | resamp | 22119 | 1738 | pm_dm | at least 55 deg | 63.17 | 67.52 | 58.99 |
-| bias | 474.7 | 56.0 | bias_start | at most 2 us | 0.0371 | 0.0852 | 0.0187 |
+| bias | 474.7 | 56.0 | bias_start (1) | at most 2 us | 0.0371 | 0.0852 | 0.0187 |
 | tgate | 30.1 | 6.4 | switch_ron | at most 10000 ohm | 902 | 5845 | 615 |
 | strongarm | 334.0 | 47.2 | comparator_decision | at most 3 ns | 0.853 | 1.448 | 0.633 |
 | srlatch | 102.8 | 25.4 | latch_decision | at most 3 ns | 0.853 | 1.448 | 0.633 |

@@ -16,7 +16,7 @@ estimated wire loads between the cells.
 | vrefp, vrefn | input | 1.2 V, 0.4 V | DAC references |
 | vcm | input | 0.8 V | DAC mid level, top-plate reset and amplifier output common mode |
 | clk | input | 100 MHz | conversion clock, 20 cycles a sample |
-| rst_n | input | logic | asynchronous reset, released through two flip-flops |
+| rst_n | input | logic | asynchronous reset, released through two flip-flops, low for 2 us after power-up |
 | test_en, test_code[3:0] | input | logic | test mode: the first-stage code is forced to test_code |
 | dout[9:0] | output | logic | code, offset binary; the raw second-stage code on dout[6:0] in test mode |
 | dvalid | output | logic | high for one clock with each new code, from the second conversion after reset |
@@ -38,6 +38,11 @@ second-stage code.
 The comparators strobe 0.5 to 1 ns after the falling clock edge (doc/notes/comparator-strobe-delay.md),
 so that each DAC keeps 3.5 ns after the routed logic's clock-to-output and the switch drivers.
 
+Hold rst_n low for at least 2 us after vdd reaches 90%, the longest bias start-up that the
+bias_start row allows. A reset released soon after a fast supply ramp can give wrong first codes,
+because the residue amplifier's bias, which the bias cell charges, settles well after the cell's own
+current. The converter benches start from the operating point and do not show this.
+
 ## Test mode
 
 While test_en is high at the rising edge of cycle 7, the sample taken in that frame skips the
@@ -50,15 +55,15 @@ averages, which resolves the gain to 0.2%.
 
 | Corner | Mean raw-code step | Inter-stage gain | Run |
 |---|---|---|---|
-| tt | 63.625 | 7.953 | adc_gain, CI run |
-| ss_cold | 63.875 | 7.984 | make gain-corners |
-| ff_hot | 63.625 | 7.953 | make gain-corners |
+| tt | 64.250 | 8.031 | adc_gain, CI run |
+| ss_cold | 64.000 | 8.000 | make gain-corners |
+| ff_hot | 63.875 | 7.984 | make gain-corners |
 
 The tt figure is from adc_gain in the CI run named in the README, ss_cold and ff_hot from
-`make gain-corners` (doc/gain_corners.md), which ran on an earlier state of the circuit, before
-the routed logic delays and the resized stage-2 reference gates, and was not run again. All three
-simulate the extracted amplifier. Entering and
-leaving the test mode gave the right code on the sample after each change.
+`make gain-corners` (doc/gain_corners.md) on commit a6956ff, whose circuit is the one of that CI
+run. All three simulate the drawn cells from their extracted layouts and the switch banks, the clock
+buffer and the phase generator from their schematics. Entering and leaving the test mode gave the
+right code on the sample after each change.
 
 ## Conditions of the figures
 
@@ -90,7 +95,7 @@ a switch bank, the clock buffer or the phase generator.
 | settling | at most 80 ns | 49.89 | 39.8 | 43.21 | drawn cells extracted, the others from their schematics |
 | pm_dm | at least 55 deg | 63.17 | 67.52 | 58.99 | extracted |
 | pm_cm | at least 55 deg | 65.51 | 71.46 | 56.85 | extracted |
-| bias_start | at most 2 us | 0.03705 | 0.08525 | 0.01875 | extracted |
+| bias_start (1) | at most 2 us | 0.03705 | 0.08525 | 0.01875 | extracted |
 | sndr | at least 56 dB | 60.27 | 60.77 | 60.32 | model, parameters from block runs on the drawn cells' extraction |
 | sndr_stretch | at least 59 dB (stretch) | 60.27 | 60.77 | 60.32 | model, parameters from block runs on the drawn cells' extraction |
 | model_agree | at most 1 LSB | 0 | 1 | 1 | model against the transistors |
@@ -127,6 +132,8 @@ a switch bank, the clock buffer or the phase generator.
 | phase_step_max | at most 1 ns | 0.6116 | 0.8176 | 0.5002 | drawn cells extracted, the others from their schematics |
 | gain_ratio | at least 7.944, at most 8.056 | 8.032 | 8.015 | 7.987 | model, parameters from block runs on the drawn cells' extraction |
 | logic_power | at most 0.5 mW | 0.3141 | - | - | routed netlist on the standard-cell SPICE |
+
+(1) Bias cell alone into a two-diode load. In the converter, the amplifier's bias, which this cell charges, settles later, so rst_n is held low for 2 us after power-up (datasheet, Timing).
 <!-- end of results table -->
 
 ## Power
@@ -151,11 +158,11 @@ ss_cold, tt and ff_hot.
 
 ## Curves
 
-![Code error of the eight DC inputs at each corner, adc_dc with the amplifier extracted](adc_dc_error.png)
+![Code error of the eight DC inputs at each corner, adc_dc with the drawn cells extracted](adc_dc_error.png)
 
-![Settling of a full-scale residue step at each corner, amp_step with the amplifier extracted](amp_settling.png)
+![Settling of a full-scale residue step at each corner, amp_step with the drawn cells extracted](amp_settling.png)
 
-![Loop gain and phase of the differential and common-mode loops, amp_loop with the amplifier extracted](amp_loops.png)
+![Loop gain and phase of the differential and common-mode loops, amp_loop, extracted](amp_loops.png)
 
 ![Output spectrum of the model at each corner, model_sndr](model_spectrum.png)
 
