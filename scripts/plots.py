@@ -17,7 +17,7 @@ CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
 def dc_errors(spec, out):
     figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
     for corner, supply in CORNERS.items():
-        pairs = adc_codes.codes(adc_codes.read(spec / "adc_dc" / corner / "adc_dc.txt"), supply)
+        pairs = sorted(adc_codes.codes(adc_codes.read(spec / "adc_dc" / corner / "adc_dc.txt"), supply))
         inputs = [vin * 1e3 for vin, _ in pairs]
         errors = [code - (vin / adc_codes.LSB + 511.5) for vin, code in pairs]
         axis.plot(inputs, errors, "o-", label=corner)
@@ -26,7 +26,7 @@ def dc_errors(spec, out):
     axis.set_ylabel("code error (LSB)")
     axis.set_ylim(-3.5, 3.5)
     axis.legend(fontsize=8)
-    axis.set_title("adc_dc, amplifier extracted", fontsize=9)
+    axis.set_title("adc_dc, drawn cells extracted, the others from their schematics", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "adc_dc_error.png")
 
@@ -45,7 +45,7 @@ def settling(spec, out):
     axis.set_xlabel("time from start of amplification (ns)")
     axis.set_ylabel("relative error")
     axis.legend(fontsize=8)
-    axis.set_title("amp_step, full-scale residue, amplifier extracted", fontsize=9)
+    axis.set_title("amp_step, full-scale residue, drawn cells extracted", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "amp_settling.png")
 
@@ -70,7 +70,7 @@ def loops(spec, out):
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     magnitude.legend(fontsize=6, ncol=2)
-    magnitude.set_title("amp_loop, Tian's method, amplifier extracted", fontsize=9)
+    magnitude.set_title("amp_loop, Tian's method, extracted", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "amp_loops.png")
 

@@ -22,8 +22,8 @@ first-stage array as its input capacitor. The two stages work on successive samp
 
 ## Results
 
-All figures in the table come from one whole `make test` on a clean clone (the CI run of 2026-12-24
-at 23:35 UTC on commit ad161ad), which runs `signoff run` on signoff/analog.toml and
+All figures in the table come from one whole `make test` on a clean clone (the CI run of 2026-12-25
+at 10:13 UTC on commit 75e54fc), which runs `signoff run` on signoff/analog.toml and
 signoff/kobsar.toml; `make results` writes the table from that run's values. Eight cells are drawn,
 each by a Magic script of its own (layout/): the residue amplifier, the bias, the transmission gate,
 the StrongARM and its latch, the bootstrap and both capacitor arrays. Every bench simulates their
@@ -125,7 +125,7 @@ Beside the rows:
   and 0.16 ns of hold slack at the fast corner with a 5% derate, and no routing violation. Its
   clock-to-output, 0.57 to 1.86 ns by edge and corner, is what the converter runs use.
 - Power at tt is 0.846 mW for the transistors and 0.314 mW for the routed logic, 1.160 mW in all.
-- All five planted faults were caught in the same run: both Miller capacitors one size short in the
+- All four planted faults were caught in the same run: both Miller capacitors one size short in the
   schematic and the layout (the phase margins on amp_loop in signoff/analog.toml), crossed pair
   drains in the amplifier's layout (LVS), a stage-1 MSB one unit short in the generator and the
   drawn array (the model's SNDR), and a stage-1 decision registered a cycle late (the logic bench).
@@ -191,37 +191,36 @@ generator's input, not its output.
 ## Run time
 
 The last clean-clone CI run (`/usr/bin/time -v bash .ci/run` in a fresh clone with shared/ beside
-it, an empty HOME and CI=true, on 8 cores), on commit 82c3a97, took 24 min 44 s of wall time and
-151.8 CPU minutes (9004.9 s of user and 105.3 s of system time), against 30 minutes and 200 CPU
-minutes, and ended green with the same verdicts. That commit changed only how the amplifier's
-script erases a strip, with the same GDS, and the documents since ad161ad. The run named above, on
-ad161ad, took 27 min 9 s and 162.7 CPU minutes (9649.4 s of user and 114.3 s of system time). On a
-machine of 2 cores the same work needs about 76 to 82 minutes if both are kept busy. A clean-clone run of commit 8d8f19d, before the
-summing-node shield, took 28 min 25 s and 161.0 CPU minutes while other simulations shared the
-machine; the last run before the seven cells were drawn took
-24 min 59 s and 143.5 CPU minutes (commit 9b4444f). The extracted cells cost most in stage1, whose
-30 samples went from 35.1 to 52.6 minutes.
+it, an empty HOME and CI=true, on 8 cores), the one named above on commit 75e54fc, took 28 min 35 s
+of wall time and 169.5 CPU minutes (10065.3 s of user and 104.5 s of system time), against 30
+minutes and 200 CPU minutes, and ended green: analog SIGNOFF PASS, kobsar SIGNOFF OPEN with
+boot_stress its only failed row, as listed in signoff/pending. The same circuit took 24 min 44 s and
+151.8 CPU minutes on commit 82c3a97 and 27 min 9 s and 162.7 CPU minutes on ad161ad, so the
+figures move by about a tenth from run to run on this machine. On a machine of 2 cores the same work
+needs about 85 to 90 minutes if both are kept busy. The last run before the seven cells were drawn
+took 24 min 59 s and 143.5 CPU minutes (commit 9b4444f). The extracted cells cost most in stage1,
+whose 30 samples took 35.1 minutes before and 45 to 53 minutes since.
 
 Each bench's minutes are summed over its runs by `python3 tools/bench_times.py
-build/signoff/kobsar`, 160.0 minutes in all for the run above. A run is timed from the creation of
+build/signoff/kobsar`, 154.7 minutes in all for the run above. A run is timed from the creation of
 its simulator or command log to the last file written in its folder, so the time a run waits for a
 core is left out. Every bench runs one ngspice at a time and `make test` never starts more runs than
 cores, so these minutes are CPU minutes to within the machine's own load.
 
 | Bench | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|
-| stage1 | 30 | 52.6 | 2.2 |
-| adc_dc (converter, then the model's block decks and the model) | 3 | 32.0 | 10.9 |
-| adc_gain | 1 | 16.1 | 16.1 |
-| amp_step | 3 | 11.2 | 3.8 |
-| offset | 30 | 10.9 | 0.4 |
-| model_sndr | 3 | 10.2 | 3.5 |
-| phasegen | 3 | 8.0 | 2.8 |
-| stage1_corners | 3 | 5.6 | 1.9 |
-| amp_gain | 3 | 5.2 | 1.9 |
-| logic_power | 1 | 4.3 | 4.3 |
-| cmp_offset | 30 | 2.0 | 0.1 |
-| every other bench | 22 | 1.9 | 0.3 |
+| stage1 | 30 | 45.4 | 2.0 |
+| adc_dc (converter, then the model's block decks and the model) | 3 | 32.1 | 11.4 |
+| offset | 30 | 17.4 | 0.8 |
+| adc_gain | 1 | 13.9 | 13.9 |
+| model_sndr | 3 | 10.8 | 3.9 |
+| amp_step | 3 | 10.0 | 3.4 |
+| phasegen | 3 | 6.9 | 2.5 |
+| amp_gain | 3 | 5.8 | 2.1 |
+| logic_power | 1 | 4.5 | 4.5 |
+| stage1_corners | 3 | 3.9 | 1.6 |
+| cmp_offset | 30 | 1.7 | 0.1 |
+| every other bench | 22 | 2.1 | 0.4 |
 
 The design review timed a clean-clone run of the previous landing at 55 min and 380 CPU minutes.
 Single runs at tt of the benches that changed, on one core each, before (commit 1e8dd2a) and after

@@ -143,16 +143,18 @@ logic over one frame (logic_power), both in the CI run named in the README:
 
 | Part | Power (mW) | Source |
 |---|---|---|
-| Transistors, from vdd | 0.808 | adc_dc, schematic with the amplifier extracted |
+| Transistors, from vdd | 0.816 | adc_dc |
 | Transistors, from vcm | 0.027 | adc_dc |
 | Transistors, from vrefp and vrefn | 0.002 | adc_dc |
-| Transistors in all (own row power_transistors, 1.1 mW) | 0.837 | adc_dc |
+| Transistors in all (own row power_transistors, 1.1 mW) | 0.846 | adc_dc |
 | Logic, routed sar_ctrl on the standard-cell SPICE (own row logic_power, 0.5 mW) | 0.314 | logic_power |
-| Sum (goal, 1.6 mW) | 1.151 | |
+| Sum (goal, 1.6 mW) | 1.160 | |
 
-The transistor figure is not split further by block, because every block shares the one vdd pin.
-At ss_cold the transistors take 0.586 mW and at ff_hot 1.297 mW. The constant-gm bias sets
-its current by its resistor and the devices' mobility, and the amplifier's current follows it:
+The adc_dc figures simulate the drawn cells from their extracted layouts and the switch banks, the
+clock buffer and the phase generator from their schematics. The transistor figure is not split
+further by block, because every block shares the one vdd pin. At ss_cold the transistors take
+0.593 mW and at ff_hot 1.309 mW. The constant-gm bias sets its current by its resistor and the
+devices' mobility, and the amplifier's current follows it:
 amp_step, which holds the analog path without the logic, draws 0.56, 0.81 and 1.23 mW from vdd at
 ss_cold, tt and ff_hot.
 
