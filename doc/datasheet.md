@@ -16,7 +16,7 @@ estimated wire loads between the cells.
 | vrefp, vrefn | input | 1.2 V, 0.4 V | DAC references |
 | vcm | input | 0.8 V | DAC mid level, top-plate reset and amplifier output common mode |
 | clk | input | 100 MHz | conversion clock, 20 cycles a sample |
-| rst_n | input | logic | asynchronous reset, released through two flip-flops, low for 2 us after power-up |
+| rst_n | input | logic | asynchronous reset, released through two flip-flops, held low for 2 us after power-up |
 | test_en, test_code[3:0] | input | logic | test mode: the first-stage code is forced to test_code |
 | dout[9:0] | output | logic | code, offset binary; the raw second-stage code on dout[6:0] in test mode |
 | dvalid | output | logic | high for one clock with each new code, from the second conversion after reset |
