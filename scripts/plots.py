@@ -9,7 +9,7 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from scripts import adc_codes, amp_loop, amp_settle, model_bench, spectrum  # noqa: E402
+from scripts import adc_codes, amp_loop, amp_settle, model_bench, results_table, spectrum  # noqa: E402
 
 CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
 
@@ -26,7 +26,7 @@ def dc_errors(spec, out):
     axis.set_ylabel("code error (LSB)")
     axis.set_ylim(-3.5, 3.5)
     axis.legend(fontsize=8)
-    axis.set_title("adc_dc, drawn cells extracted, the others from their schematics", fontsize=9)
+    axis.set_title(f"adc_dc, {results_table.MIXED}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "adc_dc_error.png")
 
