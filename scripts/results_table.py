@@ -19,7 +19,7 @@ MIXED = "drawn cells extracted, the others from their schematics"
 # conditions of a figure that its row's name and limit do not give, by figure
 NOTES = {
     "bias_start.start_us": "Bias cell alone into a two-diode load. In the converter, the amplifier's bias, which "
-    "this cell charges, settles later, so rst_n is held low for 2 us after power-up (datasheet, Timing).",
+    "this cell charges, settles later (rst_n under Timing in the datasheet).",
 }
 
 

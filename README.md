@@ -81,7 +81,7 @@ Rows with samples use 30 fixed-seed mismatch samples at tt; the others run at tt
 | gain_ratio | at least 7.944, at most 8.056 | 8.032 | 8.015 | 7.987 | model, parameters from block runs on the drawn cells' extraction |
 | logic_power | at most 0.5 mW | 0.3141 | - | - | routed netlist on the standard-cell SPICE |
 
-(1) Bias cell alone into a two-diode load. In the converter, the amplifier's bias, which this cell charges, settles later, so rst_n is held low for 2 us after power-up (datasheet, Timing).
+(1) Bias cell alone into a two-diode load. In the converter, the amplifier's bias, which this cell charges, settles later (rst_n under Timing in the datasheet).
 <!-- end of results table -->
 
 The drawn cells, from signoff/analog.toml in the same run. Each is DRC-clean in KLayout's deck and

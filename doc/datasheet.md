@@ -16,7 +16,7 @@ estimated wire loads between the cells.
 | vrefp, vrefn | input | 1.2 V, 0.4 V | DAC references |
 | vcm | input | 0.8 V | DAC mid level, top-plate reset and amplifier output common mode |
 | clk | input | 100 MHz | conversion clock, 20 cycles a sample |
-| rst_n | input | logic | asynchronous reset, released through two flip-flops, held low for 2 us after power-up |
+| rst_n | input | logic | asynchronous reset, released through two flip-flops, held low at power-up (Timing) |
 | test_en, test_code[3:0] | input | logic | test mode: the first-stage code is forced to test_code |
 | dout[9:0] | output | logic | code, offset binary; the raw second-stage code on dout[6:0] in test mode |
 | dvalid | output | logic | high for one clock with each new code, from the second conversion after reset |
@@ -61,9 +61,7 @@ averages, which resolves the gain to 0.2%.
 
 The tt figure is from adc_gain in the CI run named in the README, ss_cold and ff_hot from
 `make gain-corners` (doc/gain_corners.md) on commit a6956ff, whose circuit is the one of that CI
-run. All three simulate the drawn cells from their extracted layouts and the switch banks, the clock
-buffer and the phase generator from their schematics. Entering and leaving the test mode gave the
-right code on the sample after each change.
+run. Entering and leaving the test mode gave the right code on the sample after each change.
 
 ## Conditions of the figures
 
@@ -133,7 +131,7 @@ a switch bank, the clock buffer or the phase generator.
 | gain_ratio | at least 7.944, at most 8.056 | 8.032 | 8.015 | 7.987 | model, parameters from block runs on the drawn cells' extraction |
 | logic_power | at most 0.5 mW | 0.3141 | - | - | routed netlist on the standard-cell SPICE |
 
-(1) Bias cell alone into a two-diode load. In the converter, the amplifier's bias, which this cell charges, settles later, so rst_n is held low for 2 us after power-up (datasheet, Timing).
+(1) Bias cell alone into a two-diode load. In the converter, the amplifier's bias, which this cell charges, settles later (rst_n under Timing in the datasheet).
 <!-- end of results table -->
 
 ## Power
@@ -150,11 +148,9 @@ logic over one frame (logic_power), both in the CI run named in the README:
 | Logic, routed sar_ctrl on the standard-cell SPICE (own row logic_power, 0.5 mW) | 0.314 | logic_power |
 | Sum (goal, 1.6 mW) | 1.160 | |
 
-The adc_dc figures simulate the drawn cells from their extracted layouts and the switch banks, the
-clock buffer and the phase generator from their schematics. The transistor figure is not split
-further by block, because every block shares the one vdd pin. At ss_cold the transistors take
-0.593 mW and at ff_hot 1.309 mW. The constant-gm bias sets its current by its resistor and the
-devices' mobility, and the amplifier's current follows it:
+The transistor figure is not split further by block, because every block shares the one vdd pin.
+At ss_cold the transistors take 0.593 mW and at ff_hot 1.309 mW. The constant-gm bias sets its
+current by its resistor and the devices' mobility, and the amplifier's current follows it:
 amp_step, which holds the analog path without the logic, draws 0.56, 0.81 and 1.23 mW from vdd at
 ss_cold, tt and ff_hot.
 
