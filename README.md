@@ -191,34 +191,35 @@ generator's input, not its output.
 ## Run time
 
 The last clean-clone CI run (`/usr/bin/time -v bash .ci/run` in a fresh clone with shared/ beside
-it, an empty HOME and CI=true, on 8 cores), the one named above on commit 75e54fc, took 28 min 35 s
-of wall time and 169.5 CPU minutes (10065.3 s of user and 104.5 s of system time), against 30
-minutes and 200 CPU minutes, and ended green: analog SIGNOFF PASS, kobsar SIGNOFF OPEN with
-boot_stress its only failed row, as listed in signoff/pending. The same circuit took 24 min 44 s and
-151.8 CPU minutes on commit 82c3a97 and 27 min 9 s and 162.7 CPU minutes on ad161ad, so the
-figures move by about a tenth from run to run on this machine. On a machine of 2 cores the same work
-needs about 85 to 90 minutes if both are kept busy. The last run before the seven cells were drawn
-took 24 min 59 s and 143.5 CPU minutes (commit 9b4444f). The extracted cells cost most in stage1,
-whose 30 samples took 35.1 minutes before and 45 to 53 minutes since.
+it, an empty HOME and CI=true, on 8 cores), on commit d1968f4, took 31 min 14 s of wall time and
+185.2 CPU minutes (11011.4 s of user and 102.3 s of system time), against 30 minutes and 200 CPU
+minutes. It ended green with the same verdicts and the same figures as the run named above: analog
+SIGNOFF PASS, kobsar SIGNOFF OPEN with boot_stress its only failed row. The wall time is over 30
+minutes, so ci-time stands in signoff/pending. The same circuit and decks took 28 min 35 s and 169.5
+CPU minutes on 75e54fc (the run named above), 24 min 44 s and 151.8 on 82c3a97 and 27 min 9 s and
+162.7 on ad161ad, so the same work moves by a fifth from run to run on this machine. On a machine of
+2 cores it needs about 75 to 95 minutes if both are kept busy. The last run before the seven cells
+were drawn took 24 min 59 s and 143.5 CPU minutes (commit 9b4444f). The extracted cells cost most
+in stage1, whose 30 samples took 35.1 minutes before and 45 to 53 minutes since.
 
 Each bench's minutes are summed over its runs by `python3 tools/bench_times.py
-build/signoff/kobsar`, 154.7 minutes in all for the run above. A run is timed from the creation of
-its simulator or command log to the last file written in its folder, so the time a run waits for a
-core is left out. Every bench runs one ngspice at a time and `make test` never starts more runs than
-cores, so these minutes are CPU minutes to within the machine's own load.
+build/signoff/kobsar`, 167.6 minutes in all for the run of d1968f4. A run is timed from the creation
+of its simulator or command log to the last file written in its folder, so the time a run waits for
+a core is left out. Every bench runs one ngspice at a time and `make test` never starts more runs
+than cores, so these minutes are CPU minutes to within the machine's own load.
 
 | Bench | Runs | Minutes | Longest run, minutes |
 |---|---|---|---|
-| stage1 | 30 | 45.4 | 2.0 |
-| adc_dc (converter, then the model's block decks and the model) | 3 | 32.1 | 11.4 |
-| offset | 30 | 17.4 | 0.8 |
-| adc_gain | 1 | 13.9 | 13.9 |
-| model_sndr | 3 | 10.8 | 3.9 |
-| amp_step | 3 | 10.0 | 3.4 |
-| phasegen | 3 | 6.9 | 2.5 |
-| amp_gain | 3 | 5.8 | 2.1 |
-| logic_power | 1 | 4.5 | 4.5 |
-| stage1_corners | 3 | 3.9 | 1.6 |
+| stage1 | 30 | 48.4 | 1.9 |
+| adc_dc (converter, then the model's block decks and the model) | 3 | 34.4 | 11.7 |
+| offset | 30 | 16.6 | 0.6 |
+| adc_gain | 1 | 15.9 | 15.9 |
+| amp_step | 3 | 12.5 | 4.5 |
+| model_sndr | 3 | 11.3 | 4.0 |
+| phasegen | 3 | 8.6 | 3.0 |
+| amp_gain | 3 | 6.1 | 2.1 |
+| logic_power | 1 | 5.2 | 5.2 |
+| stage1_corners | 3 | 4.9 | 1.9 |
 | cmp_offset | 30 | 1.7 | 0.1 |
 | every other bench | 22 | 2.1 | 0.4 |
 
